@@ -1,0 +1,86 @@
+"""isadel command line"""
+
+import argparse
+import sys
+
+CELLS = ("vcdl16", "vcdl15")
+
+
+def not_built(name, issue_hint):
+    def run(args):
+        print(f"isadel {name}: not built yet ({issue_hint}); it stands in signoff/pending as unbuilt:isadel-{name}",
+              file=sys.stderr)
+        return 2
+    return run
+
+
+def run_netlist(args):
+    from . import netlist
+    return netlist.main(args)
+
+
+def run_layout(args):
+    from .layout import build
+    return build.main(args)
+
+
+def run_signoff(args):
+    import subprocess
+    if args.design != "dllcore":
+        print(f"isadel signoff: unknown design '{args.design}' (only dllcore)", file=sys.stderr)
+        return 2
+    return subprocess.call(["signoff", "run", "signoff/dllcore.toml"])
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="isadel", description="DLL control cores on SKY130")
+    sub = top.add_subparsers(dest="command", required=True)
+
+    # Tables and sizing
+    lut = sub.add_parser("lut", help="gm/ID tables from ngspice sweeps")
+    lut.add_argument("--kit", default="sky130A")
+    lut.add_argument("--dev", nargs="+", default=["nfet_01v8_lvt", "pfet_01v8_lvt"])
+    lut.add_argument("--vdd", type=float, default=1.2)
+    lut.set_defaults(func=not_built("lut", "the table builder comes with the sizing tool"))
+
+    size = sub.add_parser("size", help="size a block from the tables")
+    size.add_argument("block", choices=["vcdl", "ota"])
+    size.add_argument("rest", nargs=argparse.REMAINDER)
+    size.set_defaults(func=not_built("size", "sizes come from params/vcdl.yaml until the sizing tool exists"))
+
+    bench = sub.add_parser("bench", help="run the benches over a grid and compare with predictions")
+    bench.add_argument("rest", nargs=argparse.REMAINDER)
+    bench.set_defaults(func=not_built("bench", "benches run through signoff until then"))
+
+    views = sub.add_parser("views", help="symbol, LEF, Verilog-A model and datasheet")
+    views.add_argument("rest", nargs=argparse.REMAINDER)
+    views.set_defaults(func=not_built("views", "views follow the signed-off core"))
+
+    # Netlists and layout
+    net = sub.add_parser("netlist", help="write the SPICE netlist of a cell from the parameter file")
+    net.add_argument("cells", nargs="+", metavar="CELL")
+    net.add_argument("--params", default="params/vcdl.yaml")
+    net.add_argument("--kit", default="sky130A")
+    net.add_argument("--out", default="netlists")
+    net.set_defaults(func=run_netlist)
+
+    lay = sub.add_parser("layout", help="draw, place and route a cell into GDS")
+    lay.add_argument("cells", nargs="+", metavar="CELL")
+    lay.add_argument("--params", default="params/vcdl.yaml")
+    lay.add_argument("--kit", default="sky130A")
+    lay.add_argument("--out", default="build/gds")
+    lay.set_defaults(func=run_layout)
+
+    sign = sub.add_parser("signoff", help="run signoff on a design")
+    sign.add_argument("design")
+    sign.set_defaults(func=run_signoff)
+    return top
+
+
+def main(argv=None):
+    args = parser().parse_args(argv)
+    return args.func(args)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
