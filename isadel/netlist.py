@@ -34,13 +34,17 @@ def dcell(params):
 
 
 def tapbuf(params):
+    # Split second stage: Y drives the phase output and P the detector, so a load on Y
+    # does not move the edge that the detector sees
     buf = params["buffer"]
     return [
-        ".subckt tapbuf A Y VDD VSS",
+        ".subckt tapbuf A Y P VDD VSS",
         device("P1", "X", "A", "VDD", "VDD", buf["inv1_p"]),
         device("N1", "X", "A", "VSS", "VSS", buf["inv1_n"]),
         device("P2", "Y", "X", "VDD", "VDD", buf["inv2_p"]),
         device("N2", "Y", "X", "VSS", "VSS", buf["inv2_n"]),
+        device("P3", "P", "X", "VDD", "VDD", buf["inv2_p"]),
+        device("N3", "P", "X", "VSS", "VSS", buf["inv2_n"]),
         ".ends tapbuf",
     ]
 
@@ -58,7 +62,7 @@ def vbias(params):
 
 def ports(name, count):
     taps = " ".join(f"TAP{i}" for i in range(count + 1))
-    return f"IN VCP VCN IBIAS VDD VSS {taps}"
+    return f"IN VCP VCN IBIAS VDD VSS {taps} PD0 PD{count}"
 
 
 def line(params, name):
@@ -72,9 +76,10 @@ def line(params, name):
         a = "IN" if index == 0 else f"D{index - 1}"
         body.append(f"Xc{index} {a} D{index} VCP VCN VBP IBIAS VDD VSS dcell")
 
-    # Buffer on tap 0 and on every active tap
+    # Buffer on tap 0 and on every active tap; only taps 0 and N bring the detector output out
     for index in range(cells + 1):
-        body.append(f"Xb{index} D{index} TAP{index} VDD VSS tapbuf")
+        detector = f"PD{index}" if index in (0, cells) else f"P{index}"
+        body.append(f"Xb{index} D{index} TAP{index} {detector} VDD VSS tapbuf")
     return body + [f".ends {name}"]
 
 

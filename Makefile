@@ -1,0 +1,35 @@
+# isadel build
+PYTHON ?= python3
+VENV := .venv
+BIN := $(VENV)/bin
+CELLS := vcdl16 vcdl15
+
+.PHONY: all setup netlists layout check-ring signoff test clean
+
+all: setup netlists layout check-ring signoff
+
+setup: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/pip install --quiet -e ".[test]"
+	touch $@
+
+# Run the package from the tree with -m, so that a patched copy of the project runs its own code
+netlists: setup
+	$(BIN)/python -m isadel.cli netlist $(CELLS) --out build/netlists
+
+layout: setup
+	$(BIN)/python -m isadel.cli layout $(CELLS) --out build/gds
+
+check-ring: layout
+	$(foreach cell,$(CELLS),$(BIN)/python -m isadel.checks.guardring build/gds/$(cell).gds --top $(cell) &&) true
+
+signoff: netlists layout
+	PATH="$(CURDIR)/$(BIN):$$PATH" signoff run signoff/dllcore.toml
+
+test: setup
+	$(BIN)/pytest -q
+
+clean:
+	rm -rf build

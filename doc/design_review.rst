@@ -1,0 +1,240 @@
+=============
+Design review
+=============
+
+The dllcore block holds two delay-locked loops that share the 100 MHz
+reference. DLL-1 locks 16 active cells to 625.0 ps each and DLL-2 locks 15
+cells to 666.7 ps, which gives a vernier step of 41.667 ps. Before any of it
+was drawn, the plan of the block was read against the specification for
+ordinary operation (O), for limits, errors and mode changes (L) and for
+budgets (B). Every finding in the table below was accepted, and the plan was
+changed as its fix says. This release draws and signs off the delay cell and
+the two lines vcdl16 and vcdl15 (netlists written from ``params/vcdl.yaml``,
+layout by ``isadel layout``, DRC, LVS and RC extraction by
+``signoff run signoff/dllcore.toml``, the vcdl_delay bench and the guard-ring
+rule script). Where an entry says "not built yet", you will find no check of
+that finding in this release, and the entry names what will cover it.
+
+Findings
+========
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 37 8 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Coverage
+   * - O1
+     - The common-mode trim acts on the CP sources, whose current reaches the
+       summing nodes only during the 150 ps pulses (1.5 % of the period). In
+       an AC run with UP and DN low the loop is open, and with both high its
+       gain is 36.5 dB too high, so no phase margin can be read.
+     - high
+     - The input common mode is corrected by a continuous, matched pair of
+       always-on currents (tens of nA) into both summing nodes, driven by the
+       common-mode amplifier. The CP sources have a fixed bias.
+     - Not built yet: ``benches/cmfb.sp``, which breaks this path with UP and
+       DN low.
+   * - O2
+     - A 2.2 fF PFD input on an unbuffered 6 fF tap slows the last cell by
+       24 %, a DNL of 0.22 in every sample. A buffer on tap N alone makes the
+       line lock short by the buffer delay of 20 to 40 ps instead.
+     - high
+     - The same tap buffer is placed on tap 0 and on every active tap of both
+       lines, and both PFD inputs come from matched buffer outputs.
+     - The netlist generator places one tap buffer on tap 0 and on each
+       active tap (17 in vcdl16, 16 in vcdl15), and the vcdl_delay bench runs
+       the buffered lines in RUN-O2. The PFD inputs are not built yet:
+       ``benches/lock.sp`` and ``benches/dnl.sp``.
+   * - O3
+     - At W/L = 1/1.5 µm and 0.6 V on both controls, the NMOS runs at gm/ID
+       12.6 and the PMOS at 8.4, because their thresholds differ (0.476 V
+       against 0.383 V). With 4.4 mV of σ(Vth) the cell spread is 3.3 %, and
+       4σ is 0.13, above the DNL limit of 0.1.
+     - high
+     - Each starving device is sized from its own gm/ID at its own lock
+       point, and the claim of equal overdrive from VCP + VCN = VDD is
+       dropped.
+     - Not built yet: the prediction check of ``isadel size vcdl`` and
+       ``benches/dnl.sp``.
+   * - O4
+     - In a series-switched pump, a source that is switched off drains its
+       3 fF node to the rail within 0.45 ns. At the next pulse it dumps
+       2.25 fC (PMOS) or 1.35 fC (NMOS) against 0.75 fC of pump charge, and a
+       5 % path mismatch then gives 25 ps of phase error.
+     - medium
+     - A current-steering pump is used. Its sources stay on and are steered
+       to the summing node or to a dump node that a unity-gain buffer holds
+       at the summing-node voltage, with half-size dummy switches.
+     - Not built yet: ``benches/cp.sp`` (charge per UP and DN pulse) and
+       ``benches/lock.sp``.
+   * - O5
+     - The plan named the margins ``cmfb.pm_out_dll1_deg`` and
+       ``cmfb.pm_in_dll1_deg``, while the locked specification judges
+       ``cmfb.pm_dll1_deg``, so the row would not find the bench's figures.
+     - medium
+     - The bench prints ``pm_dll1_deg`` and ``pm_dll2_deg``, each the smaller
+       margin of that loop's two common-mode loops, and prints the two parts
+       as extra figures.
+     - Not built yet: ``benches/cmfb.sp``, judged by row 5 of the locked
+       specification.
+   * - L1
+     - RST_N forces VCN and VCP, but the summing nodes float and C_I keeps
+       its charge, so at release the controls return to the old lock point
+       (D ≈ T). With D ≥ T the PFD pairs tap N of edge k − 1 with tap 0 of
+       edge k + 1, reads 10 ns of early error and drives the line to its slow
+       limit or to 2T. A preset bench started 20 % slow fails the same way.
+     - high
+     - RST_N low also ties both summing nodes to VCM_IN through switches with
+       half-size dummies. Preset benches start at least 25 % faster than the
+       predicted lock.
+     - Not built yet: ``benches/lock.sp`` started from RST_N low, and
+       schematic-level CI tests with an RST_N pulse after lock and a start at
+       the slow end, at ss_cold and ff_cold.
+   * - L2
+     - With the constant devices on the rails, the slow-end cell delay is
+       144 ps at ff_cold and 313 ps at ss_cold, a ratio of 2.2. If ff_cold
+       just reaches 767 ps, DLL-1 reaches 2.7T at ss_cold, and a lock at 2T
+       (τ1 = 1250 ps) becomes possible.
+     - high
+     - The constant devices are biased from IBIAS mirrors, so the slow end
+       moves only with C·V. The sizing checks the slow end at ff_cold (at
+       least 767 ps) and at ss_cold (line below 1.8T). The lock bench finds
+       the matching tap N edge by count, so a lock at 2T reads as an error
+       of one period.
+     - The netlist generator biases the constant devices of vcdl16 and
+       vcdl15 from their own IBIAS mirror, and the vcdl_delay bench runs the
+       lines through it in RUN-L2. Not built yet: the range checks of
+       ``isadel size vcdl`` and the edge count of ``benches/lock.sp``.
+   * - L3
+     - The summing nodes have no DC path, so the mean CP current is zero
+       whatever the OTA gain. Halving the OTA tail moves the summing-node
+       offset from 3.4 mV to 6.7 mV and the CP current by 17 pA, under 1 fs
+       of phase error. The tail is in neither common-mode loop, and the
+       lower sink current raises their margin, so neither the phase-margin
+       nor the phase-error row can fail.
+     - high
+     - None that keeps the design, because the fault could only fail a row
+       if the OTA were sized at the edge, which is not allowed. The fault
+       entry stays and is listed in signoff/pending with this reason. A
+       second entry is caught by the prediction check, where the built OTA's
+       pair gm and current miss ``isadel size ota`` by 30 to 50 %.
+     - Not built yet: the OTA tail fault in signoff/pending, and its second
+       entry in the prediction check of ``isadel size ota``.
+   * - L4
+     - Holding the virtual ground during a pulse takes
+       I_CP (1 + C_L/C_I) = 8.1 µA per side, but the folded cascode gives
+       about 2.5 µA. During a 7 ns first pulse each summing node moves 55 mV
+       per cycle and leaves the CP compliance (below 0.3 V) after three
+       cycles, and at ss_cold the input pair tail enters triode.
+     - medium
+     - I_CP and C_I are scaled so that I_CP (1 + C_L/C_I) stays below half
+       the OTA tail current at ss_cold.
+     - Not built yet: ``benches/lock.sp``, which prints the summing-node
+       extremes against the CP compliance and the input-pair range.
+   * - L5
+     - The fault patch doubles L of the starving NMOS of the second inverter.
+       That device times only the falling edge, so a DNL bench that times
+       rising edges sees no change.
+     - medium
+     - DNL is the worse of the rising-edge and falling-edge figures, and the
+       patch names the device it edits.
+     - Not built yet: ``benches/dnl.sp`` and the DNL fault patch under
+       tests/faults.
+   * - B1
+     - At the plan's own limits, 12 lock runs (48 thread-minutes) and 60 DNL
+       samples (40 thread-minutes) fill 44 minutes on two cores. The jitter
+       transient and four faulted rebuilds and extractions take CI to 67
+       minutes (77 if the tail fault lands on a phase-error row), above the
+       60-minute limit. A measured chain twice as long took 1.98 times as
+       long, which puts dllcore at about 215 s per simulated µs before
+       parasitics.
+     - high
+     - DNL runs on the two extracted lines alone (vcdl16, vcdl15), with each
+       control set by a trim search inside the run, about 10 to 15 s a
+       sample. The jitter run starts at the lock point with a fixed length.
+       Each fault rebuilds only what its patch touches. Solver options are
+       chosen against a 5 ps reference run, and the CI table is sized from a
+       lock run measured on the first extracted core.
+     - The CI time of this release's signoff run on the two extracted lines
+       with the vcdl_delay bench, in RUN-B1. Not built yet: the lock-run
+       measurement on the first extracted dllcore and ``benches/dnl.sp``.
+   * - B2
+     - Both starving devices move together, so K_DL = T (gm/ID), which is
+       80 ns/V at gm/ID 8 and about 150 ns/V for the device of the measured
+       chain. With I_CP = 5 µA and C_I = 0.8 pF, β is 0.5 to 0.94, 5 to 9
+       times the plan's value.
+     - high
+     - K_DL is taken from the tables at each corner's lock point, and
+       β ≈ 0.1 is set at the corner of largest K_DL (for example
+       I_CP = 1 µA with C_I = 0.8 pF). The lock-run length is set at the
+       corner of smallest β.
+     - Not built yet: the loop sizing of ``isadel size`` from the
+       ``isadel lut`` tables, and ``benches/lock.sp``.
+   * - B3
+     - A 16 MHz gain-bandwidth into the line gates needs about 55 µS with the
+       plan's load and about 105 µS once the starving devices grow for O3.
+       That is about 7 µA per input device at gm/ID 16, or about 30 µA per
+       OTA with the folding branches and CMFB.
+     - medium
+     - The budget holds 30 µA per OTA, for a total of about 126 µA within
+       the 150 µA row.
+     - Not built yet: the predictions of ``isadel size ota`` and the supply
+       current row of ``benches/lock.sp``.
+   * - B4
+     - A 1σ threshold shift of the 0.42/0.15 µm input NMOS moved the cell
+       delay by 3.5 %, more than the whole 2.5 % budget. The cell σ is then
+       about 4.3 %, and about 17 of the 930 cell delays exceed 0.1. Even at
+       exactly 2.5 %, all 930 draws pass only 96 % of the time.
+     - high
+     - The DNL prediction counts every device on both edge paths (input,
+       starving and constant devices), and the cell is sized for a total σ
+       of 2.3 % or less.
+     - Not built yet: the DNL prediction of ``isadel size vcdl`` and
+       ``benches/dnl.sp`` over 30 fixed-seed samples.
+
+Cases from the second review
+============================
+
+These cases come from a reading of the plan alone, and nothing in them was
+simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 40 15
+
+   * - Case
+     - Failing case
+     - Suggested fix
+     - Status
+   * - 1
+     - DLL-1 has 17 buffered taps and 16 PH1 outputs, so the PH1 load falls
+       on only one of the two tap buffers that the PFD compares. A 10 fF load
+       on one PFD input buffer adds about 35 ps.
+     - Define which tap each PH1 bit carries. Feed the PFD from separate,
+       identical buffers at taps 0 and 16 with matching dummy loads, state a
+       maximum PH1 load and apply it in ``lock.sp``.
+     - STATUS-1
+   * - 2
+     - The loop table gives DLL-1 (625 ps) the slow vernier cells and DLL-2
+       (666.7 ps) the fast ones, which is the wrong way round.
+     - DLL-1 controls the fast VDL cells and DLL-2 the slow ones.
+     - STATUS-2
+   * - 3
+     - The two-pair CMFB saturates inside the required control range, because
+       about 0.13 V of differential swing fully steers a pair at ss_cold. A
+       cmfb bench at balanced outputs need not show it.
+     - Use a sensor that is linear over the full swing. Run ``cmfb.sp`` at
+       each corner's locked VCP and VCN and at the start-up state, and set a
+       minimum loop gain.
+     - STATUS-3
+   * - 4
+     - A 5 % mismatch of a 10 nA pair costs 2.5 ps of phase error, not
+       0.5 ps, and 7.5 ps at 30 nA. Mismatch between the tap 0 and tap N
+       buffers is missing from the budget, and neither is simulated.
+     - Add both to the phase-error budget, and hold the static phase error
+       of a fixed-seed mismatch run to 15 ps.
+     - STATUS-4
