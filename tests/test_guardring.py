@@ -37,10 +37,10 @@ def command(*args):
     return completed
 
 
-# Rings that must pass
+# Pass closed rings tied to VSS
 @pytest.mark.parametrize("name", [
     "ring", "label_pin", "label_drawing", "stack", "both", "hierarchy", "nested_outer_tied", "nested_inner_tied",
-    "near_left", "near_right", "near_bottom", "near_top",
+    "near_left", "near_right", "near_bottom", "near_top", "limit_left",
 ])
 def test_pass(cases, name):
     result = run(cases, name)
@@ -48,7 +48,7 @@ def test_pass(cases, name):
     assert result.cells >= 4
 
 
-# Open, missing, wrong implant or lone cells
+# Fail open, missing or n+ rings
 @pytest.mark.parametrize("name", ["gap", "no_ring", "nplus", "hierarchy_gap"])
 def test_no_closed_ring(cases, name):
     result = run(cases, name)
@@ -57,7 +57,7 @@ def test_no_closed_ring(cases, name):
     assert len(result.problems) == result.cells
 
 
-# Rings not tied to VSS
+# Fail rings not tied to VSS
 @pytest.mark.parametrize("name", ["vdd", "no_contacts", "stack_open"])
 def test_not_connected(cases, name):
     result = run(cases, name)
@@ -65,7 +65,7 @@ def test_not_connected(cases, name):
     assert result.problems and all("not connected to VSS" in problem for problem in result.problems)
 
 
-# Inner edge just past the limit on each side
+# Fail an inner edge just past the limit on each side
 @pytest.mark.parametrize("side", ["left", "right", "bottom", "top"])
 def test_too_far(cases, side):
     result = run(cases, f"far_{side}")
@@ -85,7 +85,7 @@ def test_outer_ring_too_far(cases):
     assert all("not connected to VSS" in problem for problem in result.problems)
 
 
-# One line guarded, in both orders
+# Fail when one line of two is guarded, in both orders
 @pytest.mark.parametrize("name, bare_line", [("first_only", "20.000"), ("second_only", "0.000")])
 def test_one_line_guarded(cases, name, bare_line):
     result = run(cases, name)
@@ -101,12 +101,19 @@ def test_hierarchy_paths(cases):
     assert all(problem.startswith("top/block/row/dcell at ") for problem in result.problems)
 
 
-# Nothing to check
+# Fail when there is nothing to check
 def test_no_delay_cell(cases):
     result = run(cases, "empty")
     assert not result.passed and "no instance of dcell" in result.problems[0]
     result = run(cases, "ring", cell="nocell")
     assert not result.passed and "no instance of nocell" in result.problems[0]
+
+
+def test_delay_cell_as_top(cases):
+    result = run(cases, "ring", top="dcell")
+    assert not result.passed and result.cells == 1
+    assert result.problems == [
+        "dcell at (0.000, 0.000)-(4.000, 6.000): no closed p+ tap ring (tap AND psdm) encloses it"]
 
 
 def test_empty_delay_cell(cases):
@@ -124,7 +131,7 @@ def test_crash_fails(cases, monkeypatch):
     assert "extraction broke" in result.problems[0]
 
 
-# Command line
+# Run the command line
 def test_command_pass(cases):
     completed = command(cases / "ring.gds", "--top", "top")
     assert completed.returncode == 0

@@ -23,7 +23,6 @@ NET = "VSS"
 
 @dataclass
 class Ring:
-    polygon: db.Polygon
     hole: db.Region
     inner: db.Box
     connected: bool
@@ -136,7 +135,7 @@ def rings(taps, vss):
         connected = not db.Region(polygon).overlapping(vss).is_empty()
         for number in range(polygon.holes()):
             hole = db.Polygon(list(polygon.each_point_hole(number)))
-            found.append(Ring(polygon, db.Region(hole), hole.bbox(), connected))
+            found.append(Ring(db.Region(hole), hole.bbox(), connected))
     return found
 
 

@@ -166,6 +166,7 @@ CASES = {
 for side in ("left", "right", "bottom", "top"):
     CASES[f"near_{side}"] = lambda drawing, side=side: spacing(drawing, side, 10.0 - 0.01)
     CASES[f"far_{side}"] = lambda drawing, side=side: spacing(drawing, side, 10.0 + 0.01)
+CASES["limit_left"] = lambda drawing: spacing(drawing, "left", 10.0)
 
 
 def write_all(folder):
