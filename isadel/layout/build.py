@@ -87,13 +87,13 @@ def line(kit, params, name):
 
     # Bring the input, controls and shields out to the left edge
     outside = -EDGE
-    for name in ("VCN", "VBN", "VCP"):
-        builder.segment(track[name], 0, 0, left=outside, right=HALF)
+    for signal in ("VCN", "VBN", "VCP"):
+        builder.segment(track[signal], 0, 0, left=outside, right=HALF)
     for index in cells.SHIELDS:
         builder.segment(rows.channel_base() + index, 0, 0, left=outside, right=HALF)
     builder.segment(track["data_p"], 0, 0, left=outside, right=start + HALF)
-    for name, net in (("data_p", "IN"), ("VCP", "VCP"), ("VCN", "VCN"), ("VBN", "IBIAS")):
-        builder.label("met2", net, outside + 200, tech.column(track[name]))
+    for signal, net in (("data_p", "IN"), ("VCP", "VCP"), ("VCN", "VCN"), ("VBN", "IBIAS")):
+        builder.label("met2", net, outside + 200, tech.column(track[signal]))
 
     # Supplies: VSS rails out to the guard ring, VDD rail over it to the n-well ring
     ring_middle = GUARD_OUTER - GUARD_WIDTH // 2
