@@ -4,6 +4,8 @@ from pathlib import Path
 
 import yaml
 
+from .kit import SUPPORTED as SUPPORTED_KITS
+
 NFET = "sky130_fd_pr__nfet_01v8_lvt"
 PFET = "sky130_fd_pr__pfet_01v8_lvt"
 
@@ -55,8 +57,10 @@ def load(path):
     if not isinstance(data, dict):
         raise ParamError(f"parameter file {path} holds no mapping")
 
-    # Check every device
+    # Check the kit and every device
     params = {"kit": data.get("kit"), "vdd": data.get("vdd"), "fref": data.get("fref")}
+    if params["kit"] not in SUPPORTED_KITS:
+        raise ParamError(f"{path}: kit '{params['kit']}' is not one of {', '.join(SUPPORTED_KITS)}")
     for group, roles in ROLES.items():
         entries = data.get(group)
         if not isinstance(entries, dict):
