@@ -217,12 +217,19 @@ simulated.
      - Define which tap each PH1 bit carries. Feed the PFD from separate,
        identical buffers at taps 0 and 16 with matching dummy loads, state a
        maximum PH1 load and apply it in ``lock.sp``.
-     - STATUS-1
+     - Fixed in the line. Every tap buffer has a phase output and a
+       separate detector output, and only taps 0 and N bring the detector
+       output out (PD0, PDN). PH1[k] carries tap k (``doc/dllcore.md``). In
+       ``tests/test_tapbuf_load.py`` 10 fF on a phase output delays it by
+       144 ps and the rising detector edge by 0.3 ps. The 10 fF load on every
+       phase output belongs to ``benches/lock.sp``, which is not built yet
+       and is listed in ``signoff/pending``.
    * - 2
      - The loop table gives DLL-1 (625 ps) the slow vernier cells and DLL-2
        (666.7 ps) the fast ones, which is the wrong way round.
      - DLL-1 controls the fast VDL cells and DLL-2 the slow ones.
-     - STATUS-2
+     - Fixed in ``doc/dllcore.md``, which assigns VCP1/VCN1 to the
+       fast VDL cells and VCP2/VCN2 to the slow ones.
    * - 3
      - The two-pair CMFB saturates inside the required control range, because
        about 0.13 V of differential swing fully steers a pair at ss_cold. A
@@ -230,11 +237,14 @@ simulated.
      - Use a sensor that is linear over the full swing. Run ``cmfb.sp`` at
        each corner's locked VCP and VCN and at the start-up state, and set a
        minimum loop gain.
-     - STATUS-3
+     - Not built yet. The linear-sensor rule and the bench points are in
+       the ``dll_ctrl`` and ``cmfb.sp`` rows of ``signoff/pending``.
    * - 4
      - A 5 % mismatch of a 10 nA pair costs 2.5 ps of phase error, not
        0.5 ps, and 7.5 ps at 30 nA. Mismatch between the tap 0 and tap N
        buffers is missing from the budget, and neither is simulated.
      - Add both to the phase-error budget, and hold the static phase error
        of a fixed-seed mismatch run to 15 ps.
-     - STATUS-4
+     - Not built yet. The 2.5 ps figure was checked by hand (0.5 nA
+       for 10 ns against 2 × 1 µA). The sizing rule and the mismatch run are
+       in the ``dll_ctrl`` and ``lock.sp`` rows of ``signoff/pending``.

@@ -49,9 +49,9 @@ def line(kit, params, name):
 
     # Build the cells; the tap buffer takes the delay cell's width
     rows = cells.row_heights(kit, params)
-    delay = cells.dcell(kit, params, rows, least_columns=cells.buffer_columns(kit, params))
+    delay = cells.dcell(kit, params, rows, buffer_need=cells.buffer_columns(kit, params))
     columns = delay.width // PITCH
-    buffer = cells.tapbuf(kit, params, columns, input_column=delay.join_y)
+    buffer = cells.tapbuf(kit, params, columns, input_column=delay.tap_column)
     bias = cells.vbias(kit, params, rows)
     drawn = {}
     for part in (delay, buffer, bias):
@@ -71,12 +71,12 @@ def line(kit, params, name):
     box = (0, 0, right, top)
 
     # Carry each tap up to its buffer, and the buffer outputs out over the rings
-    track = delay.track_of
+    tracks = delay.tracks
     first = start // PITCH
     edge = tech.index_of(top + EDGE - HALF)
     for index in range(active + 1):
         offset = first + index * columns
-        builder.riser(offset + delay.join_y, track["data_p"], tech.index_of(row_top + HALF), vias=(False, False))
+        builder.riser(offset + delay.tap_column, tracks.data, tech.index_of(row_top + HALF), vias=(False, False))
         outputs = [(buffer.phase_column, f"TAP{index}")]
         if index in (0, active):
             outputs.append((buffer.detector_column, f"PD{index}"))
@@ -88,12 +88,13 @@ def line(kit, params, name):
     # Bring the input, controls and shields out to the left edge
     outside = -EDGE
     for signal in ("VCN", "VBN", "VCP"):
-        builder.segment(track[signal], 0, 0, left=outside, right=HALF)
-    for index in cells.SHIELDS:
-        builder.segment(rows.channel_base() + index, 0, 0, left=outside, right=HALF)
-    builder.segment(track["data_p"], 0, 0, left=outside, right=start + HALF)
-    for signal, net in (("data_p", "IN"), ("VCP", "VCP"), ("VCN", "VCN"), ("VBN", "IBIAS")):
-        builder.label("met2", net, outside + 200, tech.column(track[signal]))
+        builder.segment(tracks[signal], 0, 0, left=outside, right=HALF)
+    for n in tracks.shields:
+        builder.segment(n, 0, 0, left=outside, right=HALF)
+    builder.data_wire(tracks.data, 0, 0, left=outside, right=start + HALF)
+    builder.label("met3", "IN", outside + 200, tech.column(tracks.data))
+    for signal, net in (("VCP", "VCP"), ("VCN", "VCN"), ("VBN", "IBIAS")):
+        builder.label("met2", net, outside + 200, tech.column(tracks[signal]))
 
     # Supplies: VSS rails out to the guard ring, VDD rail over it to the n-well ring
     ring_middle = GUARD_OUTER - GUARD_WIDTH // 2

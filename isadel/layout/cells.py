@@ -8,12 +8,10 @@ import numpy as np
 from . import export, primitives, tech, templates
 from .tech import PITCH
 
-# Channel tracks of the delay cell and the bias, from the NMOS row up
-CHANNEL = ["sn", "data_n", "shield", "VCN", "shield", "VBN", "shield", "VBP", "shield", "VCP", "shield", "data_p", "sp"]
-SHIELDS = [index for index, name in enumerate(CHANNEL) if name == "shield"]
-
-# Tap buffer tracks, from its NMOS row up
-BUFFER_CHANNEL = ["A", "X", "Y", "P"]
+# Control groups on met2 over each row, counted from the rail; the track next to a rail is too
+# close to it for a gate via, so each group starts one track in
+CONTROLS_N = ["shield", "VCN", "shield", "VBN", "shield"]
+CONTROLS_P = ["shield", "VCP", "shield", "VBP", "shield"]
 
 
 class Kit:
@@ -47,11 +45,38 @@ class Rows:
     n: int
     p: int
 
-    def channel_base(self):
-        return self.n // PITCH
 
-    def height(self, tracks):
-        return self.n + tracks * PITCH + self.p
+class Tracks:
+    """Tracks of the delay cell and the bias, counted from the VSS rail.
+
+    Each data net runs on the one middle track, two pitches from the local nodes sn and sp, and
+    the controls with their shields run over the rows, so the channel holds five tracks.
+    """
+
+    def __init__(self, rows):
+        n_rows, p_rows = rows.n // PITCH, rows.p // PITCH
+        self.n_pin = n_rows - 1
+        self.sn = max(n_rows, len(CONTROLS_N) + 1)
+        self.data = self.sn + 2
+        self.sp = self.sn + 4
+        self.top = self.sp + max(p_rows, len(CONTROLS_P) + 2)
+        self.p_pin = self.top - p_rows + 1
+        self.height = (self.top + 1) * PITCH
+        self.named = {}
+        self.shields = []
+        for index, name in enumerate(CONTROLS_N):
+            self._add(name, 1 + index)
+        for index, name in enumerate(CONTROLS_P):
+            self._add(name, self.top - 2 - index)
+
+    def _add(self, name, n):
+        if name == "shield":
+            self.shields.append(n)
+        else:
+            self.named[name] = n
+
+    def __getitem__(self, name):
+        return self.named[name]
 
 
 def least_height(kit, entries):
@@ -69,7 +94,6 @@ class Builder:
         self.kit = kit
         self.laygo2 = kit.laygo2
         self.design = kit.laygo2.object.database.Design(name=name, libname=tech.LIBNAME)
-        self.via1s = set()
         self.count = 0
 
     def place(self, drawn, x, y, transform="R0"):
@@ -92,19 +116,39 @@ class Builder:
     def drop(self, pin, n):
         """Run a pin's met1 to track n and put via1 there"""
         m, start = templates.pin_point(pin)
-        self.design.route(grid=self.kit.metal12, mn=[[m, start], [m, n]], via_tag=[False, True])
-        self.via1s.add((m, n))
+        if start == n:
+            self.via1(m, n)
+        else:
+            self.design.route(grid=self.kit.metal12, mn=[[m, start], [m, n]], via_tag=[False, True])
         return m
+
+    def column_wire(self, m, n0, n1):
+        """Met1 on column m from track n0 to n1, without vias"""
+        self.design.route(grid=self.kit.metal12, mn=[[m, n0], [m, n1]], via_tag=[False, False])
+
+    def tie_shields(self, m, shields):
+        """Join the met2 shields to the VSS rail with met1 on column m"""
+        self.design.route(grid=self.kit.metal12, mn=[[m, 0], [m, max(shields)]])
+        for n in shields:
+            self.via1(m, n)
 
     def via1(self, m, n):
         self.design.via(grid=self.kit.metal12, mn=[m, n])
-        self.via1s.add((m, n))
 
     def segment(self, n, m0, m1, left=None, right=None):
         """Met2 on track n from column m0 to m1, or out to the x given as left or right"""
         x0 = tech.column(m0) - tech.MET2_END if left is None else left
         x1 = tech.column(m1) + tech.MET2_END if right is None else right
         return self.track("met2", x0, x1, tech.column(n), tech.MET2_WIDTH)
+
+    def data_wire(self, n, m0, m1, left=None, right=None):
+        """Met3 on track n from column m0 to m1, or out to the x given as left or right"""
+        x0 = tech.column(m0) - tech.MET3_END if left is None else left
+        x1 = tech.column(m1) + tech.MET3_END if right is None else right
+        return self.track("met3", x0, x1, tech.column(n), tech.MET3_WIDTH)
+
+    def via2(self, m, n):
+        self.design.via(grid=self.kit.metal23, mn=[m, n])
 
     def riser(self, m, n0, n1, vias=(True, True)):
         """Met3 on column m from track n0 to n1"""
@@ -114,16 +158,6 @@ class Builder:
         pin = self.laygo2.object.physical.Pin(
             xy=np.array([[x - half, y - half], [x + half, y + half]]), layer=[layer, "pin"], netname=text)
         self.design.append(pin)
-
-    def free_column(self, low, high, tracks, avoid=()):
-        """The first column in [low, high] without via1 on the tracks and two columns from those avoided"""
-        for m in range(low, high + 1):
-            if any((m, n) in self.via1s for n in tracks):
-                continue
-            if any(abs(m - other) < 2 for other in avoid):
-                continue
-            return m
-        raise ValueError(f"{self.design.name}: no free column in {low}..{high} for tracks {tracks}")
 
     def write(self):
         return export.write_design(self.kit.canvas, self.design, self.design.name)
@@ -164,84 +198,102 @@ def nwell_low(height, rows, widest_p):
     return height - (tech.DIFF_START + tech.nm(widest_p) + tech.NWELL_DIFF)
 
 
-def dcell(kit, params, rows, least_columns=0):
+def device_columns(drawn, nf):
+    """Columns of the gate and of each source and drain stripe, from the device's left edge"""
+    span = (drawn.width // PITCH - 2) // nf
+    return [0] + [1 + index * span for index in range(nf + 1)]
+
+
+def dcell(kit, params, rows, buffer_need=0):
     cell = params["cell"]
     builder = Builder(kit, "dcell")
-    height = rows.height(len(CHANNEL))
-    base = rows.channel_base()
-    track = {name: base + index for index, name in enumerate(CHANNEL)}
+    tracks = Tracks(rows)
+    height = tracks.height
+    users = defaultdict(list)
+    gates = {"starve_n": "VCN", "const_n": "VBN", "starve_p": "VCP", "const_p": "VBP"}
 
-    # Place both stages in each row
-    order_p = [("input_p", False), ("starve_p", True), ("const_p", True)] * 2
-    order_n = [("input_n", False), ("starve_n", True), ("const_n", True)] * 2
-    devices_p = [kit.device(cell[role], tie, rows.p) for role, tie in order_p]
-    devices_n = [kit.device(cell[role], tie, rows.n) for role, tie in order_n]
-    placed_p, end_p = place_row(builder, devices_p, height, "MX")
-    placed_n, end_n = place_row(builder, devices_n, 0, "R0")
-    columns = max(end_p, end_n, least_columns - 2) + 2
+    # Place each stage with its input pair in shared columns and its current sources after them;
+    # an empty column on each side of the pair keeps the data stripes off the bias stripes
+    column = 1
+    for stage in (1, 2):
+        into, out = ("A", "M") if stage == 1 else ("M", "Y")
+        inputs = {kind: kit.device(cell[f"input_{kind}"], False) for kind in "np"}
+        bias_start = column + max(drawn.width for drawn in inputs.values()) // PITCH + 1
+        ends = []
+        for kind, y, transform in (("n", 0, "R0"), ("p", height, "MX")):
+            local = f"s{kind}"
+            node = f"{local}{stage}"
+            # Sit the input device at the channel edge of its row, so that its stripes stay short
+            inset = getattr(rows, kind) - inputs[kind].height
+            pair = builder.place(inputs[kind], column * PITCH, y - inset if kind == "p" else inset, transform)
+            for pin in pins_named(pair, "S"):
+                users[(local, node)].append(builder.drop(pin, getattr(tracks, local)))
+            for pin in pins_named(pair, "D"):
+                users[("data", out)].append(builder.drop(pin, tracks.data))
+            if kind == "p" and stage == 2:
+                drains_p = [templates.pin_point(pin)[0] for pin in pins_named(pair, "D")]
+
+            roles = [f"starve_{kind}", f"const_{kind}"]
+            devices = [kit.device(cell[role], True, getattr(rows, kind)) for role in roles]
+            placed, end = place_row(builder, devices, y, transform, start=bias_start)
+            ends.append(end)
+            for role, instance in zip(roles, placed):
+                for pin in pins_named(instance, "G"):
+                    builder.drop(pin, tracks[gates[role]])
+                for pin in pins_named(instance, "D"):
+                    users[(local, node)].append(builder.drop(pin, getattr(tracks, local)))
+
+        # Join the input gates of both rows with one met1 column
+        builder.column_wire(column, tracks.n_pin, tracks.p_pin)
+        builder.via1(column, tracks.data)
+        users[("data", into)].append(column)
+        column = max(ends) + 1
+
+    # Tap the output over the first PMOS drain, which the tap buffer input sits over
+    tap_column = min(drains_p)
+    columns = max(column + 1, tap_column + buffer_need + 1)
     width = columns * PITCH
 
-    # Run every pin to its track
-    users = defaultdict(list)
-    gates = {("p", 1): "VCP", ("p", 2): "VBP", ("n", 1): "VCN", ("n", 2): "VBN"}
-    for row, placed in (("p", placed_p), ("n", placed_n)):
-        data, local = f"data_{row}", f"s{row}"
-        for index, instance in enumerate(placed):
-            stage, role = index // 3 + 1, index % 3
-            into, out = ("A", "M") if stage == 1 else ("M", "Y")
-            if role == 0:
-                targets = {"G": (data, into), "S": (local, f"{local}{stage}"), "D": (data, out)}
-            else:
-                gate = gates[(row, role)]
-                targets = {"G": (gate, gate), "D": (local, f"{local}{stage}")}
-            for prefix, (name, net) in targets.items():
-                for pin in pins_named(instance, prefix):
-                    m = builder.drop(pin, track[name])
-                    users[(name, net)].append(m)
-
-    # Full-width buses and shields
-    for name in ("VCN", "VBN", "VBP", "VCP"):
-        builder.segment(track[name], 0, 0, left=0, right=width)
-    for index in SHIELDS:
-        builder.segment(base + index, 0, 0, left=0, right=width)
-
-    # Local nodes between each stage's devices
-    for name in ("sp", "sn"):
+    # Data nets on met3 over the middle track, local nodes on met2; vias in neighbouring
+    # columns share a met2 strap, because their met2 pads are closer than the spacing rule
+    for (name, net), found in users.items():
+        if name != "data":
+            continue
+        found = sorted(set(found))
+        for m in found:
+            builder.via2(m, tracks.data)
+        for left, right in zip(found, found[1:]):
+            if right - left == 1:
+                builder.segment(tracks.data, left, right)
+    builder.data_wire(tracks.data, 0, max(users[("data", "A")]), left=0)
+    found = users[("data", "M")]
+    builder.data_wire(tracks.data, min(found), max(found))
+    builder.data_wire(tracks.data, min(users[("data", "Y")]), 0, right=width)
+    builder.riser(tap_column, tracks.data, tracks.data + 1, vias=(False, False))
+    for name in ("sn", "sp"):
         for stage in (1, 2):
             found = users[(name, f"{name}{stage}")]
-            builder.segment(track[name], min(found), max(found))
+            builder.segment(getattr(tracks, name), min(found), max(found))
 
-    # Join the data tracks of the two rows with met3
-    join_a = 0
-    join_y = columns - 2
-    low = max(max(users[("data_p", "A")]), max(users[("data_n", "A")])) + 2
-    high = min(min(users[("data_p", "Y")]), min(users[("data_n", "Y")])) - 2
-    join_m = builder.free_column(low, high, [track["data_p"], track["data_n"]], avoid=(join_a, join_y))
-    for name in ("data_p", "data_n"):
-        builder.segment(track[name], 0, max(users[(name, "A")]), left=0)
-        found = users[(name, "M")] + [join_m]
-        builder.segment(track[name], min(found), max(found))
-        builder.segment(track[name], min(users[(name, "Y")]), 0, right=width)
-    for m in (join_a, join_m, join_y):
-        builder.riser(m, track["data_n"], track["data_p"])
-
-    # Tie the shields to the VSS rail in column 0
-    builder.design.route(grid=kit.metal12, mn=[[0, 0], [0, base + SHIELDS[-1]]])
-    for index in SHIELDS:
-        builder.via1(0, base + index)
+    # Full-width controls and shields, the shields tied to VSS in the last column
+    for name in ("VCN", "VBN", "VBP", "VCP"):
+        builder.segment(tracks[name], 0, 0, left=0, right=width)
+    for n in tracks.shields:
+        builder.segment(n, 0, 0, left=0, right=width)
+    builder.tie_shields(columns - 1, tracks.shields)
 
     # Rails, wells and labels
     rails(builder, width, height, nwell_low(height, rows, widest(cell.values(), "pfet")))
-    builder.label("met2", "A", 100, tech.column(track["data_p"]))
-    builder.label("met2", "Y", width - 100, tech.column(track["data_p"]))
+    builder.label("met3", "A", 100, tech.column(tracks.data))
+    builder.label("met3", "Y", width - 100, tech.column(tracks.data))
     for name in ("VCP", "VCN", "VBP", "VBN"):
-        builder.label("met2", name, 100, tech.column(track[name]))
+        builder.label("met2", name, 100, tech.column(tracks[name]))
     builder.label("met1", "VDD", 100, height - 200)
     builder.label("met1", "VSS", 100, 200)
 
     builder.width, builder.height = width, height
-    builder.track_of = track
-    builder.join_y = join_y
+    builder.tracks = tracks
+    builder.tap_column = tap_column
     return builder
 
 
@@ -252,84 +304,85 @@ def buffer_rows(kit, params):
     return Rows(n, p)
 
 
-def buffer_devices(kit, params, rows):
-    """First inverter, phase output inverter and detector output inverter, both rows"""
+def buffer_pairs(kit, params, rows):
+    """NMOS and PMOS of the first inverter, the phase output inverter and the detector output inverter"""
     buffer = params["buffer"]
-    devices_n = [kit.device(buffer[role], True, rows.n) for role in ("inv1_n", "inv2_n", "inv2_n")]
-    devices_p = [kit.device(buffer[role], True, rows.p) for role in ("inv1_p", "inv2_p", "inv2_p")]
-    return devices_n, devices_p
+    roles = (("inv1_n", "inv1_p"), ("inv2_n", "inv2_p"), ("inv2_n", "inv2_p"))
+    return [(kit.device(buffer[role_n], True, rows.n), kit.device(buffer[role_p], True, rows.p))
+            for role_n, role_p in roles]
 
 
 def buffer_columns(kit, params):
-    """Columns that a tap buffer needs: its NMOS and PMOS side by side, with the spare columns"""
-    devices_n, devices_p = buffer_devices(kit, params, buffer_rows(kit, params))
-    used = sum(drawn.width for drawn in devices_n + devices_p) // PITCH
-    return 1 + used + 6
+    """Columns that the tap buffer's inverters take from the input gate on"""
+    pairs = buffer_pairs(kit, params, buffer_rows(kit, params))
+    return sum(max(drawn_n.width, drawn_p.width) for drawn_n, drawn_p in pairs) // PITCH + 1
 
 
-def tapbuf(kit, params, columns, input_column=None):
+def tapbuf(kit, params, columns, input_column):
     """Split buffer: X drives the phase output Y and the detector output P.
 
-    The NMOS and PMOS sit in different columns, so any pin reaches any track.
+    Each inverter's NMOS and PMOS share columns. The input arrives from the delay cell over the
+    first gate column and lands on the PMOS gate pin.
     """
     builder = Builder(kit, "tapbuf")
     rows = buffer_rows(kit, params)
-    height = rows.height(len(BUFFER_CHANNEL))
-    base = rows.channel_base()
-    track = {name: base + index for index, name in enumerate(BUFFER_CHANNEL)}
+    n_rows, p_rows = rows.n // PITCH, rows.p // PITCH
+    outputs, inner = n_rows, n_rows + 1
+    n_pin, p_pin = n_rows - 1, n_rows + 2
+    height = (n_rows + 2 + p_rows) * PITCH
     top = height // PITCH - 1
-    input_column = columns - 2 if input_column is None else input_column
-
-    # Place the NMOS, then the PMOS to their right
-    devices_n, devices_p = buffer_devices(kit, params, rows)
-    placed_n, end_n = place_row(builder, devices_n, 0, "R0")
-    placed_p, end_p = place_row(builder, devices_p, height, "MX", start=end_n)
-    if end_p + 2 > columns:
-        raise ValueError(f"tapbuf needs {end_p + 2} columns but the delay cell gives {columns}")
     width = columns * PITCH
 
-    # Run the pins to the A, X, Y and P tracks
+    # Place the inverters from the input column on
     users = defaultdict(list)
-    for placed in (placed_n, placed_p):
-        for instance, gate, drain in zip(placed, ("A", "X", "X"), ("X", "Y", "P")):
-            for pin in pins_named(instance, "G"):
-                users[gate].append(builder.drop(pin, track[gate]))
+    risers = {}
+    column = input_column
+    for (drawn_n, drawn_p), (gate, drain) in zip(buffer_pairs(kit, params, rows), (("A", "X"), ("X", "Y"), ("X", "P"))):
+        placed_n = builder.place(drawn_n, column * PITCH, 0, "R0")
+        placed_p = builder.place(drawn_p, column * PITCH, height, "MX")
+        builder.column_wire(column, n_pin, p_pin)
+        if gate == "X":
+            builder.via1(column, inner)
+            users[gate].append(column)
+        else:
+            builder.via1(column, p_pin)
+        track = inner if drain == "X" else outputs
+        for instance in (placed_n, placed_p):
             for pin in pins_named(instance, "D"):
-                users[drain].append(builder.drop(pin, track[drain]))
+                users[drain].append(builder.drop(pin, track))
+        if drain != "X":
+            risers[drain] = min(templates.pin_point(pin)[0] for pin in pins_named(placed_n, "D"))
+        column += max(drawn_n.width, drawn_p.width) // PITCH
+    if column + 1 > columns:
+        raise ValueError(f"tapbuf needs {column + 1} columns from input column {input_column} but the delay cell gives {columns}")
 
-    # Input riser from the top edge, output risers to the bottom edge
-    phase_column = builder.free_column(1, columns - 2, [track["Y"]], avoid=(input_column,))
-    detector_column = builder.free_column(1, columns - 2, [track["P"]], avoid=(input_column, phase_column))
-    users["A"].append(input_column)
-    users["Y"].append(phase_column)
-    users["P"].append(detector_column)
-    for name, found in users.items():
-        builder.segment(track[name], min(found), max(found))
-    builder.riser(input_column, track["A"], top, vias=(True, False))
-    builder.riser(phase_column, track["Y"], 0, vias=(True, False))
-    builder.riser(detector_column, track["P"], 0, vias=(True, False))
+    # X on the inner track, the outputs down to the bottom edge and the input up to the top edge
+    builder.segment(inner, min(users["X"]), max(users["X"]))
+    for name in ("Y", "P"):
+        builder.segment(outputs, min(users[name]), max(users[name]))
+        builder.riser(risers[name], outputs, 0, vias=(True, False))
+    builder.riser(input_column, p_pin, top, vias=(True, False))
 
     # Rails, wells and labels
     rails(builder, width, height, nwell_low(height, rows, widest(params["buffer"].values(), "pfet")))
     builder.label("met3", "A", tech.column(input_column), height - 200)
-    builder.label("met3", "Y", tech.column(phase_column), 200)
-    builder.label("met3", "P", tech.column(detector_column), 200)
+    builder.label("met3", "Y", tech.column(risers["Y"]), 200)
+    builder.label("met3", "P", tech.column(risers["P"]), 200)
     builder.label("met1", "VDD", 100, height - 200)
     builder.label("met1", "VSS", 100, 200)
 
     builder.width, builder.height = width, height
     builder.input_column = input_column
-    builder.phase_column, builder.detector_column = phase_column, detector_column
+    builder.phase_column, builder.detector_column = risers["Y"], risers["P"]
     return builder
 
 
 def vbias(kit, params, rows):
-    """Diode NMOS and mirror NMOS on IBIAS, diode PMOS giving VBP, on the delay cell's channel"""
+    """Diode NMOS and mirror NMOS on IBIAS, diode PMOS giving VBP, on the delay cell's tracks"""
     bias = params["bias"]
     builder = Builder(kit, "vbias")
-    height = rows.height(len(CHANNEL))
-    base = rows.channel_base()
-    track = {name: base + index for index, name in enumerate(CHANNEL)}
+    tracks = Tracks(rows)
+    height = tracks.height
 
     # Place the mirror, then the NMOS diode with the PMOS diode over it; the mirror's drain
     # climbs to VBP, so no PMOS may sit over the mirror
@@ -344,26 +397,22 @@ def vbias(kit, params, rows):
     # Run the pins to the IBIAS and VBP tracks
     for instance, gate, drain in ((diode_n, "VBN", "VBN"), (mirror_n, "VBN", "VBP"), (diode_p, "VBP", "VBP")):
         for pin in pins_named(instance, "G"):
-            builder.drop(pin, track[gate])
+            builder.drop(pin, tracks[gate])
         for pin in pins_named(instance, "D"):
-            builder.drop(pin, track[drain])
+            builder.drop(pin, tracks[drain])
     for name in ("VCN", "VBN", "VBP", "VCP"):
-        builder.segment(track[name], 0, 0, left=0, right=width)
-    for index in SHIELDS:
-        builder.segment(base + index, 0, 0, left=0, right=width)
-
-    # Tie the shields to the VSS rail in column 0
-    builder.design.route(grid=kit.metal12, mn=[[0, 0], [0, base + SHIELDS[-1]]])
-    for index in SHIELDS:
-        builder.via1(0, base + index)
+        builder.segment(tracks[name], 0, 0, left=0, right=width)
+    for n in tracks.shields:
+        builder.segment(n, 0, 0, left=0, right=width)
+    builder.tie_shields(0, tracks.shields)
 
     # Rails, wells and labels
     rails(builder, width, height, nwell_low(height, rows, widest(bias.values(), "pfet")))
-    builder.label("met2", "IBIAS", 100, tech.column(track["VBN"]))
-    builder.label("met2", "VBP", 100, tech.column(track["VBP"]))
+    builder.label("met2", "IBIAS", 100, tech.column(tracks["VBN"]))
+    builder.label("met2", "VBP", 100, tech.column(tracks["VBP"]))
     builder.label("met1", "VDD", 100, height - 200)
     builder.label("met1", "VSS", 100, 200)
 
     builder.width, builder.height = width, height
-    builder.track_of = track
+    builder.tracks = tracks
     return builder

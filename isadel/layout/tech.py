@@ -63,6 +63,8 @@ NWELL_DIFF = 180
 STRIPE_WIDTH = 260
 MET2_WIDTH = 280
 MET2_END = 190
+MET3_WIDTH = 330
+MET3_END = 200
 PIN_END = 160
 
 # Row structure from the rail edge, in nm

@@ -4,7 +4,7 @@ isadel sizes, netlists and lays out low-power delay-locked loop control cores on
 
 ## Quick start
 
-You need the machine's EDA tools on `PATH` (ngspice, Magic, Netgen, KLayout), the kit under `$PDK_ROOT/sky130A`, Python 3.11 or newer, and the sign-off command `signoff`, which the project needs but does not ship. On a fresh machine, these two commands set up and run the main job, and run the tests:
+You need the machine's EDA tools on `PATH` (ngspice, Magic, Netgen, KLayout), the kit under `$PDK_ROOT/sky130A`, Python 3.11 (laygo2 does not run on 3.12), and the sign-off command `signoff`, which the project needs but does not ship. On a fresh machine, these two commands set up and run the main job, and run the tests:
 
 ```sh
 make            # virtual environment, netlists, layouts, guard-ring check, signoff run
