@@ -26,7 +26,7 @@ check-ring: layout
 	$(foreach cell,$(CELLS),$(BIN)/python -m isadel.checks.guardring build/gds/$(cell).gds --top $(cell) &&) true
 
 signoff: netlists layout
-	PATH="$(CURDIR)/$(BIN):$$PATH" signoff run signoff/dllcore.toml
+	$(BIN)/python -m isadel.cli signoff dllcore
 
 test: setup
 	$(BIN)/pytest -q

@@ -25,11 +25,16 @@ def run_layout(args):
 
 
 def run_signoff(args):
+    import os
     import subprocess
     if args.design != "dllcore":
         print(f"isadel signoff: unknown design '{args.design}' (only dllcore)", file=sys.stderr)
         return 2
-    return subprocess.call(["signoff", "run", "signoff/dllcore.toml"])
+
+    # Put this interpreter first on PATH, because the faults rebuild with python3
+    env = dict(os.environ)
+    env["PATH"] = os.path.dirname(sys.executable) + os.pathsep + env.get("PATH", "")
+    return subprocess.call(["signoff", "run", "signoff/dllcore.toml"], env=env)
 
 
 def parser():

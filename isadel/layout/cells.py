@@ -40,28 +40,38 @@ class Kit:
 
 @dataclass
 class Rows:
-    """Heights of the NMOS and PMOS rows, in nm"""
+    """Heights of the bias rows and of the input devices between them, in nm"""
 
     n: int
     p: int
+    input_n: int = 0
+    input_p: int = 0
+    well_p: int = 0
+    well_input: int = 0
 
 
 class Tracks:
     """Tracks of the delay cell and the bias, counted from the VSS rail.
 
-    Each data net runs on the one middle track, two pitches from the local nodes sn and sp, and
-    the controls with their shields run over the rows, so the channel holds five tracks.
+    The bias devices sit on the rails under their controls. The input devices fill a middle
+    band: their sources run down to sn and up to sp, and their gates and drains meet on the
+    data track between them, so the data path stays short. Local nodes keep two pitches from
+    the nearest shield.
     """
 
     def __init__(self, rows):
         n_rows, p_rows = rows.n // PITCH, rows.p // PITCH
+        input_n, input_p = rows.input_n // PITCH, rows.input_p // PITCH
         self.n_pin = n_rows - 1
-        self.sn = max(n_rows, len(CONTROLS_N) + 1)
-        self.data = self.sn + 2
-        self.sp = self.sn + 4
-        self.top = self.sp + max(p_rows, len(CONTROLS_P) + 2)
+        self.sn = max(n_rows, len(CONTROLS_N) + 1) + 1
+        self.data = self.sn + input_n
+        self.sp = self.data + input_p
+        self.top = self.sp + max(p_rows, len(CONTROLS_P) + 3)
         self.p_pin = self.top - p_rows + 1
         self.height = (self.top + 1) * PITCH
+        well_bias = self.height - (tech.DIFF_START + rows.well_p + tech.NWELL_DIFF)
+        well_input = (self.sp + 1) * PITCH - (tech.DIFF_START + rows.well_input + tech.NWELL_DIFF)
+        self.nwell_low = min(well_bias, well_input)
         self.named = {}
         self.shields = []
         for index, name in enumerate(CONTROLS_N):
@@ -187,11 +197,15 @@ def rails(builder, width, height, nwell_low):
 
 
 def row_heights(kit, params):
-    """Row heights shared by the delay cell and the bias, so that their channels line up"""
-    entries = list(params["cell"].values()) + list(params["bias"].values())
-    n = least_height(kit, [entry for entry in entries if "nfet" in entry["kind"]])
-    p = least_height(kit, [entry for entry in entries if "pfet" in entry["kind"]])
-    return Rows(n, p)
+    """Bias row heights shared by the delay cell and the bias, so that their tracks line up"""
+    cell = params["cell"]
+    bias = [entry for role, entry in cell.items() if not role.startswith("input")] + list(params["bias"].values())
+    n = least_height(kit, [entry for entry in bias if "nfet" in entry["kind"]])
+    p = least_height(kit, [entry for entry in bias if "pfet" in entry["kind"]])
+    input_n = kit.device(cell["input_n"], "down").height
+    input_p = kit.device(cell["input_p"], "down").height
+    well = max(tech.nm(entry["w"]) for entry in bias if "pfet" in entry["kind"])
+    return Rows(n, p, input_n, input_p, well, tech.nm(cell["input_p"]["w"]))
 
 
 def nwell_low(height, rows, widest_p):
@@ -212,42 +226,48 @@ def dcell(kit, params, rows, buffer_need=0):
     users = defaultdict(list)
     gates = {"starve_n": "VCN", "const_n": "VBN", "starve_p": "VCP", "const_p": "VBP"}
 
-    # Place each stage with its input pair in shared columns and its current sources after them;
-    # an empty column on each side of the pair keeps the data stripes off the bias stripes
-    column = 1
+    # Place the bias devices of each stage on their rails, both rows starting at the same column
+    starts, column = [], 1
     for stage in (1, 2):
-        into, out = ("A", "M") if stage == 1 else ("M", "Y")
-        inputs = {kind: kit.device(cell[f"input_{kind}"], False) for kind in "np"}
-        bias_start = column + max(drawn.width for drawn in inputs.values()) // PITCH + 1
+        starts.append(column)
         ends = []
         for kind, y, transform in (("n", 0, "R0"), ("p", height, "MX")):
             local = f"s{kind}"
-            node = f"{local}{stage}"
-            # Sit the input device at the channel edge of its row, so that its stripes stay short
-            inset = getattr(rows, kind) - inputs[kind].height
-            pair = builder.place(inputs[kind], column * PITCH, y - inset if kind == "p" else inset, transform)
-            for pin in pins_named(pair, "S"):
-                users[(local, node)].append(builder.drop(pin, getattr(tracks, local)))
-            for pin in pins_named(pair, "D"):
-                users[("data", out)].append(builder.drop(pin, tracks.data))
-            if kind == "p" and stage == 2:
-                drains_p = [templates.pin_point(pin)[0] for pin in pins_named(pair, "D")]
-
             roles = [f"starve_{kind}", f"const_{kind}"]
             devices = [kit.device(cell[role], True, getattr(rows, kind)) for role in roles]
-            placed, end = place_row(builder, devices, y, transform, start=bias_start)
+            placed, end = place_row(builder, devices, y, transform, start=column)
             ends.append(end)
             for role, instance in zip(roles, placed):
                 for pin in pins_named(instance, "G"):
                     builder.drop(pin, tracks[gates[role]])
                 for pin in pins_named(instance, "D"):
-                    users[(local, node)].append(builder.drop(pin, getattr(tracks, local)))
+                    users[(local, f"{local}{stage}")].append(builder.drop(pin, getattr(tracks, local)))
+        column = max(ends)
 
-        # Join the input gates of both rows with one met1 column
-        builder.column_wire(column, tracks.n_pin, tracks.p_pin)
-        builder.via1(column, tracks.data)
-        users[("data", into)].append(column)
-        column = max(ends) + 1
+    # Place each input pair over its stage in shared columns, the sources facing the local
+    # nodes and the gates and drains facing the data track
+    inputs = {kind: kit.device(cell[f"input_{kind}"], "down") for kind in "np"}
+    pair_width = max(drawn.width for drawn in inputs.values()) // PITCH
+
+    # Move the second pair right as far as the tap buffer allows, because the output carries
+    # the tap load and the inner node does not
+    tap_offset = device_columns(inputs["p"], cell["input_p"]["nf"])[2]
+    second = max(starts[1], min(column - buffer_need - tap_offset, column - pair_width))
+    for stage, first in zip((1, 2), (starts[0], second)):
+        into, out = ("A", "M") if stage == 1 else ("M", "Y")
+        for kind, y, transform in (("n", tracks.sn * PITCH, "R0"), ("p", (tracks.sp + 1) * PITCH, "MX")):
+            local = f"s{kind}"
+            pair = builder.place(inputs[kind], first * PITCH, y, transform)
+            for pin in pins_named(pair, "S"):
+                users[(local, f"{local}{stage}")].append(builder.drop(pin, getattr(tracks, local)))
+            for pin in pins_named(pair, "D"):
+                users[("data", out)].append(builder.drop(pin, tracks.data))
+            if kind == "p" and stage == 2:
+                drains_p = [templates.pin_point(pin)[0] for pin in pins_named(pair, "D")]
+        builder.column_wire(first, tracks.data - 1, tracks.data + 1)
+        builder.via1(first, tracks.data)
+        users[("data", into)].append(first)
+    column = max(column, second + pair_width)
 
     # Tap the output over the first PMOS drain, which the tap buffer input sits over
     tap_column = min(drains_p)
@@ -283,7 +303,7 @@ def dcell(kit, params, rows, buffer_need=0):
     builder.tie_shields(columns - 1, tracks.shields)
 
     # Rails, wells and labels
-    rails(builder, width, height, nwell_low(height, rows, widest(cell.values(), "pfet")))
+    rails(builder, width, height, tracks.nwell_low)
     builder.label("met3", "A", 100, tech.column(tracks.data))
     builder.label("met3", "Y", width - 100, tech.column(tracks.data))
     for name in ("VCP", "VCN", "VBP", "VBN"):
@@ -384,13 +404,28 @@ def vbias(kit, params, rows):
     tracks = Tracks(rows)
     height = tracks.height
 
-    # Place the mirror, then the NMOS diode with the PMOS diode over it; the mirror's drain
-    # climbs to VBP, so no PMOS may sit over the mirror
-    devices_n = [kit.device(bias[role], True, rows.n) for role in ("mirror_n", "diode_n")]
-    diode_p = kit.device(bias["diode_p"], True, rows.p)
-    (mirror_n, diode_n), end_n = place_row(builder, devices_n, 0, "R0")
-    shared = 1 + devices_n[0].width // PITCH
-    (diode_p,), end_p = place_row(builder, [diode_p], height, "MX", start=shared)
+    # Place the mirror on the rail, the NMOS diode over it in the middle band when it fits there,
+    # and the PMOS diode at the first column that keeps its sources off the mirror's drains,
+    # which climb to VBP
+    mirror = kit.device(bias["mirror_n"], True, rows.n)
+    (mirror_n,), end_n = place_row(builder, [mirror], 0, "R0")
+    taken = {1 + m for m in device_columns(mirror, bias["mirror_n"]["nf"])}
+    climbing = set(list(sorted(taken))[2::2])
+    banded = kit.device(bias["diode_n"], "down")
+    if banded.height <= rows.input_n:
+        offsets = device_columns(banded, bias["diode_n"]["nf"])
+        start = next(c for c in range(1, end_n + 1) if not taken & {c + m for m in offsets})
+        diode_n = builder.place(banded, start * PITCH, tracks.sn * PITCH, "R0")
+        end_n = max(end_n, start + banded.width // PITCH)
+        for pin in pins_named(diode_n, "S"):
+            m = templates.pin_point(pin)[0]
+            builder.column_wire(m, 0, tracks.sn)
+    else:
+        (diode_n,), end_n = place_row(builder, [kit.device(bias["diode_n"], True, rows.n)], 0, "R0", start=end_n)
+    diode = kit.device(bias["diode_p"], True, rows.p)
+    offsets = device_columns(diode, bias["diode_p"]["nf"])[1::2]
+    start = next(c for c in range(1, end_n + 2) if not climbing & {c + m for m in offsets})
+    (diode_p,), end_p = place_row(builder, [diode], height, "MX", start=start)
     columns = max(end_n, end_p) + 1
     width = columns * PITCH
 
@@ -407,7 +442,7 @@ def vbias(kit, params, rows):
     builder.tie_shields(0, tracks.shields)
 
     # Rails, wells and labels
-    rails(builder, width, height, nwell_low(height, rows, widest(bias.values(), "pfet")))
+    rails(builder, width, height, tracks.nwell_low)
     builder.label("met2", "IBIAS", 100, tech.column(tracks["VBN"]))
     builder.label("met2", "VBP", 100, tech.column(tracks["VBP"]))
     builder.label("met1", "VDD", 100, height - 200)

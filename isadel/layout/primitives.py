@@ -91,7 +91,7 @@ class Canvas:
 
         Column 0 holds the gate contact, and the source and drain stripes follow one finger pitch
         apart. Drains, and sources unless tied, end in pins on the track under the top edge.
-        Tied sources run down into the rail.
+        Tied sources run down into the rail; with tie "down" they end in pins on the bottom track.
         """
         w, l = tech.nm(w), tech.nm(l)
         span = -(-(l + tech.LICON + 2 * tech.LICON_GATE) // PITCH)
@@ -103,7 +103,8 @@ class Canvas:
         height = max(height or 0, least)
         columns = 2 + nf * span
         width = columns * PITCH
-        name = f"{kind}fet_lvt_w{w}_l{l}_nf{nf}_{'t' if tie else 'f'}_h{height}"
+        mode = {True: "t", False: "f", "down": "d"}[tie]
+        name = f"{kind}fet_lvt_w{w}_l{l}_nf{nf}_{mode}_h{height}"
 
         def draw(name):
             cell = self.layout.create_cell(name)
@@ -154,7 +155,10 @@ class Canvas:
                 metal_high = mcons[-1][1] + cut + tech.MET1_MCON_END
                 source = index % 2 == 0
                 pin = f"{'S' if source else 'D'}{index // 2}"
-                if source and tie:
+                if source and tie == "down":
+                    self.box(cell, "met1", x - stripe, HALF - end, x + stripe, metal_high)
+                    pins[pin] = ("met1", (x - stripe, HALF - end, x + stripe, HALF + end))
+                elif source and tie:
                     self.box(cell, "met1", x - stripe, 0, x + stripe, metal_high)
                 else:
                     self.box(cell, "met1", x - stripe, metal_low, x + stripe, pin_y + end)
