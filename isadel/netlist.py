@@ -95,10 +95,7 @@ def write(params, name, out, source):
 
 def main(args):
     try:
-        kit.kit_path(args.kit)
-        params = parameters.load(args.params)
-        for name in args.cells:
-            parameters.line(params, name)
+        params = parameters.load_for(args.params, args.kit, args.cells)
         for name in args.cells:
             path = write(params, name, args.out, args.params)
             print(f"isadel netlist: wrote {path}")

@@ -4,6 +4,7 @@ from pathlib import Path
 
 import yaml
 
+from . import kit
 from .kit import SUPPORTED as SUPPORTED_KITS
 
 NFET = "sky130_fd_pr__nfet_01v8_lvt"
@@ -91,3 +92,12 @@ def line(params, cell):
     if cell not in params["lines"]:
         raise ParamError(f"unknown cell '{cell}': the parameter file has {', '.join(params['lines'])}")
     return params["lines"][cell]
+
+
+def load_for(path, kit_name, cells):
+    """Check the kit and load the parameter file for the named lines"""
+    kit.kit_path(kit_name)
+    params = load(path)
+    for name in cells:
+        line(params, name)
+    return params

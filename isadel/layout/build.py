@@ -132,10 +132,7 @@ def write(kit, top, path):
 
 def main(args):
     try:
-        kits.kit_path(args.kit)
-        params = parameters.load(args.params)
-        for name in args.cells:
-            parameters.line(params, name)
+        params = parameters.load_for(args.params, args.kit, args.cells)
     except (kits.KitError, parameters.ParamError) as error:
         print(f"isadel layout: {error}", file=sys.stderr)
         return 2
