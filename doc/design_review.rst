@@ -221,7 +221,7 @@ simulated.
        separate detector output, and only taps 0 and N bring the detector
        output out (PD0, PDN). PH1[k] carries tap k (``doc/dllcore.md``). In
        ``tests/test_tapbuf_load.py`` 10 fF on a phase output delays it by
-       144 ps and the rising detector edge by 0.3 ps. The 10 fF load on every
+       268 ps and the rising detector edge by 0.4 ps. The 10 fF load on every
        phase output belongs to ``benches/lock.sp``, which is not built yet
        and is listed in ``signoff/pending``.
    * - 2

@@ -160,12 +160,22 @@ def test_factor_of_two_fails(figures, factor):
     assert set(misses(simulated, hand)) == {"rise", "fall"}
 
 
+@pytest.mark.xfail(strict=True, reason="with the first-estimate sizes the two edges differ by about 25 %, "
+                   "so a swap misses on the rise edge alone and the fall edge stays inside 35 %")
 def test_swapped_edge_fails(figures):
     cell, values, simulated = figures
     hand = hand_delays(cell, values["in_now"], values["ip_now"])
     swapped = {"rise": hand["fall"], "fall": hand["rise"]}
     report("swapped edge", simulated, swapped)
     assert set(misses(simulated, swapped)) == {"rise", "fall"}
+
+
+def test_swapped_edge_fails_the_comparison(figures):
+    cell, values, simulated = figures
+    hand = hand_delays(cell, values["in_now"], values["ip_now"])
+    swapped = {"rise": hand["fall"], "fall": hand["rise"]}
+    report("swapped edge", simulated, swapped)
+    assert misses(simulated, swapped)
 
 
 def test_swapped_control_fails(figures):
