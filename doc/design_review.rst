@@ -47,7 +47,7 @@ Findings
        lines, and both PFD inputs come from matched buffer outputs.
      - The netlist generator places one tap buffer on tap 0 and on each
        active tap (17 in vcdl16, 16 in vcdl15), and the vcdl_delay bench runs
-       the buffered lines in RUN-O2. The PFD inputs are not built yet:
+       the buffered lines in the CI run of commit 4b78aab (``bash .ci/run`` on two cores). The PFD inputs are not built yet:
        ``benches/lock.sp`` and ``benches/dnl.sp``.
    * - O3
      - At W/L = 1/1.5 µm and 0.6 V on both controls, the NMOS runs at gm/ID
@@ -107,7 +107,7 @@ Findings
        of one period.
      - The netlist generator biases the constant devices of vcdl16 and
        vcdl15 from their own IBIAS mirror, and the vcdl_delay bench runs the
-       lines through it in RUN-L2. Not built yet: the range checks of
+       lines through it in the CI run of commit 4b78aab (``bash .ci/run`` on two cores). Not built yet: the range checks of
        ``isadel size vcdl`` and the edge count of ``benches/lock.sp``.
    * - L3
      - The summing nodes have no DC path, so the mean CP current is zero
@@ -160,7 +160,7 @@ Findings
        chosen against a 5 ps reference run, and the CI table is sized from a
        lock run measured on the first extracted core.
      - The CI time of this release's signoff run on the two extracted lines
-       with the vcdl_delay bench, in RUN-B1. Not built yet: the lock-run
+       with the vcdl_delay bench, in the CI run of commit 4b78aab (``bash .ci/run`` on two cores), which took 38 min 27 s, 2,206 s of it in the bench. Not built yet: the lock-run
        measurement on the first extracted dllcore and ``benches/dnl.sp``.
    * - B2
      - Both starving devices move together, so K_DL = T (gm/ID), which is
@@ -245,6 +245,59 @@ simulated.
        buffers is missing from the budget, and neither is simulated.
      - Add both to the phase-error budget, and hold the static phase error
        of a fixed-seed mismatch run to 15 ps.
-     - Not built yet. The 2.5 ps figure was checked by hand (0.5 nA
-       for 10 ns against 2 × 1 µA). The sizing rule and the mismatch run are
+     - Not built yet. The 2.5 ps figure holds: 0.5 nA for 10 ns is 5 aC,
+       which 2 × 1 µA of pump current cancels in 2.5 ps. The sizing rule and the mismatch run are
        in the ``dll_ctrl`` and ``lock.sp`` rows of ``signoff/pending``.
+
+Findings of this release
+========================
+
+These cases were found while the lines were drawn and characterised.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 25 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Coverage
+   * - N1
+     - The first layout put about 13 fF of wiring on each cell output and
+       7 fF on each inner node, and the extracted line ran about 5 times
+       slower than the schematic. Shorting every extracted resistor left the
+       delays unchanged, so the capacitance alone was the cause.
+     - high
+     - The cell was redrawn twice (inputs sharing columns, data on met3,
+       long-channel devices in rows of their own). The sizes were then
+       chosen on the extracted lines, not on the schematic.
+     - The range rows of ``signoff/dllcore.toml`` on the extracted lines at
+       every corner, in the CI run of commit 4b78aab (``bash .ci/run`` on two cores).
+   * - N2
+     - At the first-estimate sizes each extracted line draws about 100 to
+       135 µA at tt, five to six times the plan's 20 µA. Every starved stage
+       charges its load (about 10 to 15 fF with wiring) and also conducts
+       through both halves while its slow input edge crosses, which costs
+       about as much again. Two such lines alone exceed the 150 µA row of
+       the core.
+     - high
+     - Not built yet: ``isadel size vcdl`` must predict the line current and
+       size for it, and the cell and buffer need less switched capacitance.
+     - The stretch rows vcdl16_current and vcdl15_current, in the CI run of commit 4b78aab (``bash .ci/run`` on two cores).
+   * - N3
+     - The detector outputs of taps 1 to N − 1 are left open, while PD0 and
+       PDN carry the detector load, so TAP0 and TAPN arrive a few ps off the
+       other taps (about 1 % of a cell delay).
+     - low
+     - Not built yet: the PFD input load is placed on every unused detector
+       output once the PFD exists (listed in ``signoff/pending``).
+     - The dev figures of the vcdl_delay bench.
+   * - N4
+     - With the retuned sizes the rise and fall delays of a cell differ by
+       only about 25 %, so the hand C·V/I check no longer fails on both
+       edges when the edges are swapped. It still fails on the rise edge.
+     - low
+     - None yet. The case stays in ``tests/test_hand_delay.py`` as an
+       expected failure.
+     - ``tests/test_hand_delay.py``.
