@@ -301,3 +301,17 @@ These cases were found while the lines were drawn and characterised.
      - None yet. The case stays in ``tests/test_hand_delay.py`` as an
        expected failure.
      - ``tests/test_hand_delay.py``.
+   * - N5
+     - A 1 µs transient of the extracted vcdl16 alone (Magic RC, about
+       19,500 resistors) took 57 min 42 s on one ngspice thread at a 30 ps
+       maximum step, against the plan's 4 minutes for a whole lock transient
+       of the extracted core. The vcdl_delay bench (three short transients
+       of both lines at each corner) already takes about 10 minutes a corner
+       on one thread.
+     - high
+     - Not built yet: the lock bench must be sized from this figure, for
+       example with a shorter run started near lock, before dllcore is
+       extracted.
+     - The deck ``benches/vcdl_long.sp`` (1 µs, tt, VCN = 0.566 V), run with
+       ngspice on the netlist of ``signoff extract signoff/dllcore.toml
+       vcdl16`` at commit 4b78aab: 571.5 ps per cell, 110.6 µA.
