@@ -312,6 +312,6 @@ These cases were found while the lines were drawn and characterised.
      - Not built yet: the lock bench must be sized from this figure, for
        example with a shorter run started near lock, before dllcore is
        extracted.
-     - The deck ``benches/vcdl_long.sp`` (1 µs, tt, VCN = 0.566 V), run with
-       ngspice on the netlist of ``signoff extract signoff/dllcore.toml
+     - The transient of ``benches/vcdl_long.sp`` (1 µs, tt, VCN = 0.566 V),
+       run in a scratch deck with ngspice on the netlist of ``signoff extract signoff/dllcore.toml
        vcdl16`` at commit 4b78aab: 571.5 ps per cell, 110.6 µA.

@@ -37,4 +37,4 @@ The vcdl_delay bench runs both extracted lines (Magic RC extraction) at every co
 
 The range rows hold at every corner: the fast end stays at or below 531 ps (worst 452 ps at ss_cold), and the slow end lies between 767 ps and the 1.8 T limit (823 to 910 ps). At tt, 625 ps and 666.7 ps lie between the slow end (823 ps) and the middle point (519 ps), so both lock points fall inside the control range with VCN below VDD/2. The supply current is five to eight times the 20 uA that the plan gives a line, which the sizing tool must address (finding N2 in `doc/design_review.rst`).
 
-A long transient is slow on the extracted line. `benches/vcdl_long.sp` runs vcdl16 for 1 us at tt with VCN = 0.566 V and VCP = 0.634 V. Run with ngspice on one thread on the netlist of `signoff extract signoff/dllcore.toml vcdl16` at commit 4b78aab, it gave a cell delay of 571.5 ps and a supply current of 110.6 uA and took 57 min 42 s. You can repeat it with `signoff sim signoff/dllcore.toml vcdl_long --corner tt`.
+A long transient is slow on the extracted line. `benches/vcdl_long.sp` runs vcdl16 for 1 us at tt with VCN = 0.566 V and VCP = 0.634 V. The same transient in a scratch deck, run with ngspice on one thread on the netlist of `signoff extract signoff/dllcore.toml vcdl16` at commit 4b78aab, gave a cell delay of 571.5 ps and a supply current of 110.6 uA and took 57 min 42 s. You can repeat it with `signoff sim signoff/dllcore.toml vcdl_long --corner tt`.
