@@ -4,14 +4,14 @@ from pathlib import Path
 
 import pytest
 
-from isadel import kit, netlist, params as parameters
+from isadel import geometry, kit, netlist, params as parameters
 from isadel.params import NFET, PFET
 from isadel.spice import SpiceError, measures, run
 
 ROOT = Path(__file__).resolve().parents[1]
 VDD = 1.2
 K = 0.5
-TOLERANCE = 0.35
+TOLERANCE = 0.15
 LOAD = 6e-15
 
 # The controls are unequal on purpose: a strong NMOS side and a weak PMOS side give rising and
@@ -26,6 +26,11 @@ DLC = {NFET: 12.1e-9, PFET: -12e-9}
 DWC = {NFET: 26e-9, PFET: 0.0}
 OVERLAP = {NFET: 2.393e-10 + 1e-14, PFET: 2e-11}
 
+# Drain junctions at zero bias from the same model cards (cjs, cjsws and cjswgs at tt), in F/m^2 and F/m
+CJ = {NFET: 1.21e-3, PFET: 7.682e-4}
+CJSW = {NFET: 3.230311424e-11, PFET: 9.1602368e-11}
+CJSWG = {NFET: 1.795291232e-10, PFET: 2.39155046e-10}
+
 NAMES = ["in_now", "ip_now", "in_swap", "ip_swap", "rise1", "rise2", "fall1", "fall2"]
 
 
@@ -39,13 +44,23 @@ def overlap(entry):
     return OVERLAP[entry["kind"]] * entry["w"] * 1e-6 * entry["nf"]
 
 
+def junction(entry):
+    # Sidewall without the gate edge, because the models run with perMod = 1
+    finger = geometry.junctions(entry["w"], entry["l"], entry["nf"])
+    width = entry["w"] * 1e-6
+    sidewall = finger.drain_perimeter * 1e-6 - width
+    kind = entry["kind"]
+    return entry["nf"] * (finger.drain_area * 1e-12 * CJ[kind] + sidewall * CJSW[kind] + width * CJSWG[kind])
+
+
 def node_capacitance(cell):
     # Driven input pair: channel and both overlaps. Driving pair: drain overlap, doubled because
-    # its gate swings the other way. No junctions, because the netlist gives no AD, AS, PD or PS,
-    # so the kit's subcircuit leaves them at zero.
+    # its gate swings the other way, and its drain junctions at zero bias, which overstates them
+    # by about a fifth over the swing.
     driven = sum(gate(cell[role]) + 2 * overlap(cell[role]) for role in ("input_n", "input_p"))
     miller = sum(2 * overlap(cell[role]) for role in ("input_n", "input_p"))
-    return driven + miller
+    junctions = sum(junction(cell[role]) for role in ("input_n", "input_p"))
+    return driven + miller + junctions
 
 
 def hand_delays(cell, pull_down, pull_up):
@@ -160,22 +175,12 @@ def test_factor_of_two_fails(figures, factor):
     assert set(misses(simulated, hand)) == {"rise", "fall"}
 
 
-@pytest.mark.xfail(strict=True, reason="with the first-estimate sizes the two edges differ by about 25 %, "
-                   "so a swap misses on the rise edge alone and the fall edge stays inside 35 %")
 def test_swapped_edge_fails(figures):
     cell, values, simulated = figures
     hand = hand_delays(cell, values["in_now"], values["ip_now"])
     swapped = {"rise": hand["fall"], "fall": hand["rise"]}
     report("swapped edge", simulated, swapped)
     assert set(misses(simulated, swapped)) == {"rise", "fall"}
-
-
-def test_swapped_edge_fails_the_comparison(figures):
-    cell, values, simulated = figures
-    hand = hand_delays(cell, values["in_now"], values["ip_now"])
-    swapped = {"rise": hand["fall"], "fall": hand["rise"]}
-    report("swapped edge", simulated, swapped)
-    assert misses(simulated, swapped)
 
 
 def test_swapped_control_fails(figures):

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from isadel import params as parameters
+from isadel import geometry, params as parameters
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "params"
@@ -38,11 +38,12 @@ def devices(body):
     found = {}
     for line in body:
         fields = line.split()
-        if not fields[0].startswith("X") or len(fields) != 9:
+        if not fields[0].startswith("X") or len(fields) != 14:
             continue
         sizes = dict(field.split("=") for field in fields[6:])
         found[fields[0][1:]] = {"nodes": fields[1:5], "kind": fields[5], "w": float(sizes["W"]),
-                                "l": float(sizes["L"]), "m": int(sizes["m"])}
+                                "l": float(sizes["L"]), "m": int(sizes["m"]), "mult": int(sizes["mult"]),
+                                "junctions": tuple(float(sizes[key]) for key in ("AD", "AS", "PD", "PS"))}
     return found
 
 
@@ -126,6 +127,20 @@ def test_line_ports_and_chain(built, name, count):
     buffers = [fields for fields in instances if fields[-1] == "tapbuf"]
     assert [fields[1:3] for fields in buffers] == [[f"D{index}", f"TAP{index}"] for index in range(count + 1)]
     assert [buffers[0][3], buffers[-1][3]] == ["PD0", f"PD{count}"]
+
+
+@pytest.mark.parametrize("name", LINES)
+def test_junctions_and_mult(built, name):
+    cells, _, sizes = built
+    for cell, group, roles in (("dcell", "cell", CELL_ROLES), ("tapbuf", "buffer", BUFFER_ROLES),
+                               ("vbias", "bias", BIAS_ROLES)):
+        for device, entry in devices(cells[name][cell]["body"]).items():
+            role = sizes[group][roles[device[:2]]]
+            junction = geometry.junctions(role["w"], role["l"], role["nf"])
+            expected = (junction.drain_area, junction.source_area, junction.drain_perimeter, junction.source_perimeter)
+            print(f"{name} {cell} {device}: AD AS PD PS {entry['junctions']}, mult {entry['mult']}")
+            assert entry["junctions"] == pytest.approx(expected, rel=1e-5), device
+            assert entry["mult"] == entry["m"], device
 
 
 @pytest.mark.parametrize("name, count", LINES.items())
