@@ -4,9 +4,9 @@ VENV := .venv
 BIN := $(VENV)/bin
 CELLS := vcdl16 vcdl15
 
-.PHONY: all setup netlists layout check-ring signoff test clean
+.PHONY: all setup lut netlists layout check-ring signoff test clean
 
-all: setup netlists layout check-ring signoff
+all: setup lut netlists layout check-ring signoff
 
 setup: $(VENV)/.installed
 
@@ -14,6 +14,10 @@ $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
 	$(BIN)/pip install --quiet -e ".[test]"
 	touch $@
+
+# Tables of both devices at every corner and temperature, with the Pelgrom sweep
+lut: setup
+	$(BIN)/python -m isadel.cli lut --kit sky130A --dev nfet_01v8_lvt pfet_01v8_lvt --vdd 1.2 --out build/lut
 
 # Run the package from the tree with -m, so that a patched copy of the project runs its own code
 netlists: setup

@@ -193,8 +193,15 @@ Findings
      - The DNL prediction counts every device on both edge paths (input,
        starving and constant devices), and the cell is sized for a total σ
        of 2.3 % or less.
-     - Not built yet: the DNL prediction of ``isadel size vcdl`` and
-       ``benches/dnl.sp`` over 30 fixed-seed samples.
+     - The threshold mismatch that the prediction will use:
+       ``tests/test_lut.py::test_pelgrom_against_direct_run`` holds the
+       Pelgrom fit of ``isadel lut`` against a direct 60-sample run of the
+       0.42/0.15 µm NMOS and 0.42/0.35 µm PMOS, and
+       ``test_pelgrom_against_model_card`` holds it against the kit's own
+       coefficient. ``test_multiplier_needs_mult`` shows that the schematic
+       must give ``mult`` with ``m`` (N6). Not built yet: the DNL prediction
+       of ``isadel size vcdl`` and ``benches/dnl.sp`` over 30 fixed-seed
+       samples.
 
 Cases from the second review
 ============================
@@ -295,12 +302,94 @@ These cases were found while the lines were drawn and characterised.
      - The dev figures of the vcdl_delay bench.
    * - N4
      - With the retuned sizes the rise and fall delays of a cell differ by
-       only about 25 %, so the hand C·V/I check no longer fails on both
-       edges when the edges are swapped. It still fails on the rise edge.
+       only about 25 %, so the hand C·V/I check with its 35 % tolerance did
+       not fail on both edges when the edges were swapped.
      - low
-     - None yet. The case stays in ``tests/test_hand_delay.py`` as an
+     - The hand estimate now counts the drain junctions of the input
+       devices, which the netlist carries since N7, and misses the schematic
+       by −5 % (rise) and −4 % (fall). The tolerance was tightened to 15 %,
+       and a swapped edge now misses on both edges (−25 % and +22 %).
+     - ``tests/test_hand_delay.py::test_swapped_edge_fails``, no longer an
        expected failure.
-     - ``tests/test_hand_delay.py``.
+   * - N6
+     - The netlist wrote a device of nf fingers as ``m=nf``. The kit's
+       mismatch term divides by sqrt(W·L·mult), and ngspice does not pass
+       ``m`` to ``mult``, so in a schematic Monte Carlo run every
+       multi-finger device carried the threshold spread of one finger. For
+       4 × 1/1 µm, 60 seeds gave 5.94 mV with ``m`` alone and 3.33 mV with
+       ``mult=4``.
+     - medium
+     - The netlist writes ``mult`` equal to ``m``. Netgen's sky130A setup
+       drops ``mult`` from the comparison, so LVS is not affected.
+     - ``tests/test_lut.py::test_multiplier_needs_mult`` and the netlist
+       tests in ``tests/test_junctions.py``.
+   * - N7
+     - The netlist gave no AD, AS, PD or PS, so the schematic carried no
+       junction capacitance. In a delay cell at tt each data node gains
+       1.6 to 1.8 fF with them, and a 4-cell chain slows by 4.4 % (rise) and
+       6.5 % (fall).
+     - medium
+     - The netlist writes AD, AS, PD and PS of every finger from the
+       geometry that the layout draws (``isadel/geometry.py``), with PD and
+       PS counting the gate edge as the models' perMod = 1 expects.
+     - ``tests/test_junctions.py``, which measures the drawn diffusion with
+       klayout.db for every device of ``params/vcdl.yaml`` and compares
+       ngspice's junction capacitance with the model card.
+
+Findings of the revised plan
+============================
+
+The revised plan was read again and six faults were accepted (R1 to R6).
+This release builds only the tables that their fixes read.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 50
+
+   * - ID
+     - Finding
+     - Coverage
+   * - R1
+     - The tap N detector edge travels the whole unfolded line, about 30 fF
+       of route that tap 0 lacks, so each line is folded into two rows.
+     - Not built yet: the folded lines of ``isadel size vcdl`` and the phase
+       error of ``benches/lock.sp``.
+   * - R2
+     - Minimum input devices give a cell σ of about 3 % against the 2.3 %
+       budget, because each input device adds about ΔVth / VDD to the
+       relative cell delay. The input devices are sized from the mismatch
+       rule, and DNL and current are found together on a schematic probe.
+     - The threshold mismatch of the input devices comes from
+       ``isadel lut``. ``tests/test_lut.py::test_pelgrom_against_direct_run``
+       compares its fit (A_VT of 5.77 mV·µm for nfet_01v8_lvt and
+       11.51 mV·µm for pfet_01v8_lvt) with a direct 60-sample run (23.67 mV
+       at 0.42/0.15 µm and 30.92 mV at 0.42/0.35 µm), and
+       ``test_pelgrom_against_model_card`` with the kit's coefficient. The
+       input-device capacitance that the current estimate needs comes from
+       the tables (``test_table_matches_direct_op``) and the junctions
+       (``test_junction_per_area_and_perimeter``, ``tests/test_junctions.py``).
+       Not built yet: the sizing of ``isadel size vcdl``, its schematic
+       probe and ``benches/dnl.sp``.
+   * - R3
+     - K_DL leaves out the constant devices. It is taken from the delay
+       equation with the constant current, and the slow end is placed near
+       the 1.8 T bound.
+     - Not built yet: the K_DL columns of ``isadel size vcdl``. The gm/ID
+       of the starving devices that it needs is in the tables.
+   * - R4
+     - The doubled-length fault can pass at a low starving share. The DNL
+       bench runs at the lock control within 2 %.
+     - Not built yet: ``benches/dnl.sp`` and the fault entry.
+   * - R5
+     - The offset bench held the wrong total. A goal holds the worst
+       offset.sp sample plus the tt phase error of lock.sp to 15 ps.
+     - Not built yet: ``benches/offset.sp``, ``benches/lock.sp`` and the
+       goal.
+   * - R6
+     - The bias diodes move the whole line. They are sized so that the slow
+       end keeps the range rule with their 3σ.
+     - Not built yet: the spread in the report of ``isadel size vcdl``,
+       which reads A_VT from ``build/lut/pelgrom.json``.
    * - N5
      - A 1 µs transient of the extracted vcdl16 alone (Magic RC, about
        19,500 resistors) took 57 min 42 s on one ngspice thread at a 30 ps

@@ -19,6 +19,11 @@ def run_netlist(args):
     return netlist.main(args)
 
 
+def run_lut(args):
+    from . import lut
+    return lut.main(args)
+
+
 def run_layout(args):
     from .layout import build
     return build.main(args)
@@ -42,11 +47,18 @@ def parser():
     sub = top.add_subparsers(dest="command", required=True)
 
     # Tables and sizing
-    lut = sub.add_parser("lut", help="gm/ID tables from ngspice sweeps")
+    lut = sub.add_parser("lut", help="gm/ID tables and Pelgrom coefficients from ngspice sweeps")
     lut.add_argument("--kit", default="sky130A")
     lut.add_argument("--dev", nargs="+", default=["nfet_01v8_lvt", "pfet_01v8_lvt"])
     lut.add_argument("--vdd", type=float, default=1.2)
-    lut.set_defaults(func=not_built("lut", "the table builder comes with the sizing tool"))
+    lut.add_argument("--out", default="build/lut")
+    lut.add_argument("--corners", nargs="+", default=["tt", "ss", "ff"])
+    lut.add_argument("--temps", nargs="+", type=int, default=[-40, 27, 85])
+    lut.add_argument("--lengths", nargs="+", type=float, help="L grid in um (default: each device's own)")
+    lut.add_argument("--widths", nargs="+", type=float, help="W grid in um (default: 0.42 1 2 4)")
+    lut.add_argument("--samples", type=int, default=60, help="Monte Carlo samples per device (0: none)")
+    lut.add_argument("--jobs", type=int, help="ngspice runs at once (default: the cores this process may use)")
+    lut.set_defaults(func=run_lut)
 
     size = sub.add_parser("size", help="size a block from the tables")
     size.add_argument("block", choices=["vcdl", "ota"])

@@ -1,13 +1,13 @@
 # isadel
 
-isadel sizes, netlists and lays out low-power delay-locked loop control cores on the SKY130 open PDK (sky130A). Its first block is `dllcore`, the pair of delay-locked loops behind a vernier TDC: DLL-1 with 16 current-starved cells and DLL-2 with 15, two dummies each, locked to a 100 MHz reference at 1.2 V, built from nfet_01v8_lvt and pfet_01v8_lvt. This release holds the delay cell and the two delay lines, `vcdl16` and `vcdl15`, drawn and signed off. The rest of the core is listed in `signoff/pending`.
+isadel sizes, netlists and lays out low-power delay-locked loop control cores on the SKY130 open PDK (sky130A). Its first block is `dllcore`, the pair of delay-locked loops behind a vernier TDC: DLL-1 with 16 current-starved cells and DLL-2 with 15, two dummies each, locked to a 100 MHz reference at 1.2 V, built from nfet_01v8_lvt and pfet_01v8_lvt. This release holds the device tables that the sizing reads, and the delay cell and the two delay lines, `vcdl16` and `vcdl15`, drawn and signed off. The rest of the core is listed in `signoff/pending`.
 
 ## Quick start
 
 You need the machine's EDA tools on `PATH` (ngspice, Magic, Netgen, KLayout), the kit under `$PDK_ROOT/sky130A`, Python 3.11 (laygo2 does not run on 3.12), and the sign-off command `signoff`, which the project needs but does not ship. On a fresh machine, these two commands set up and run the main job, and run the tests:
 
 ```sh
-make            # virtual environment, netlists, layouts, guard-ring check, signoff run
+make            # virtual environment, device tables, netlists, layouts, guard-ring check, signoff run
 make test       # unit tests
 ```
 
@@ -17,13 +17,28 @@ make test       # unit tests
 
 | Command | What it does |
 |---|---|
+| `isadel lut --kit sky130A --dev nfet_01v8_lvt pfet_01v8_lvt --vdd 1.2` | builds the gm/ID, capacitance and junction tables and the Pelgrom coefficients into `build/lut/` |
 | `isadel netlist vcdl16 vcdl15` | writes the SPICE netlists of the lines from `params/vcdl.yaml` |
 | `isadel layout vcdl16 vcdl15` | draws, places and routes the lines into `build/gds/` from the same parameter file |
 | `isadel signoff dllcore` | runs `signoff run signoff/dllcore.toml` unchanged |
 | `python -m isadel.checks.guardring build/gds/vcdl16.gds --top vcdl16` | the guard-ring rule (every delay cell inside a closed p+ ring tied to VSS) |
-| `isadel lut`, `isadel size`, `isadel bench`, `isadel views` | not built yet; they exit with a message and stand in `signoff/pending` |
+| `isadel size`, `isadel bench`, `isadel views` | not built yet; they exit with a message and stand in `signoff/pending` |
 
 Inside the tree, run the package as `.venv/bin/python -m isadel.cli ...`. The Makefile does so, because a planted fault patches a copy of the tree and must run that copy's code.
+
+## Device tables
+
+`isadel lut` sweeps each device in ngspice over L, W, VGS, VDS and VSB at the tt, ss and ff models and at −40, 27 and 85 °C, one corner and temperature per ngspice run. The runs are spread over the cores that the process may use (`--jobs` sets the number), each in its own folder with one ngspice thread, and a line is printed as each one ends. The grid is listed below.
+
+| Axis | Points |
+|---|---|
+| L (um) | nfet_01v8_lvt 0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1, 1.5, 2, 3; pfet_01v8_lvt 0.35 to 3 |
+| W (um) | 0.42, 1, 2, 4, because the kit's models are binned in W |
+| VGS | 0 to 1.3 V in 25 mV steps (5 % over the supply, rounded up) |
+| VDS | 0 to 1.3 V in 50 mV steps |
+| VSB | 0, 0.2 and 0.4 V |
+
+Each table `build/lut/DEVICE/CORNER_TEMPC.npz` holds ID, gm, gds, gmb, Vth, Cgg, Cgs, Cgd and Cdd, and the drain junction capacitance per um² of area, per um of perimeter and per um of gate edge against the drain-bulk voltage. Magnitudes are stored, so a pfet reads like an nfet. `isadel.lookup.Table` derives gm/ID, ft, intrinsic gain and current density, and interpolates in the manner of the gm/ID starter kit's lookup, for example the VGS or the width that gives a gm/ID, L and drain current. A Monte Carlo sweep of the kit's `tt_mm` models (60 fixed seeds, one `setseed` and `reset` per sample, four areas per device) gives the Pelgrom coefficients of threshold and current factor in `build/lut/pelgrom.json`, and `build/lut/index.json` records the grid and the seconds of every run. The tables take about 80 MB and are built in CI, never committed. `make lut` builds them in about 1 minute on eight cores and about 3 minutes on two (5 thread-minutes). If a run fails or the input is wrong, the command exits with code 2 and leaves no table behind. `doc/lut.md` gives the coefficients and the timing of the tables.
 
 ## Layout flow
 
