@@ -247,56 +247,46 @@ def build(kit_name, devices, vdd, out, corners=CORNERS, temps=TEMPS, lengths=Non
     mc = mismatch.jobs(devices, samples, vdd) if samples else []
     log(f"isadel lut: {len(todo)} sweeps and {len(mc)} Monte Carlo runs on {jobs} threads, into {out}")
 
+    # Spread the runs over the cores, sweeps first because they are longer
+    work = partial / "runs"
+    started = time.monotonic()
+    tables, draws, seconds = {}, {}, {}
     try:
-        return _build(kit_name, devices, vdd, out, partial, library, grids, todo, mc, jobs, timeout, log)
+        with ThreadPoolExecutor(max_workers=jobs) as pool:
+            futures = {pool.submit(build_one, job, library, grids[job.device], work, timeout): job for job in todo}
+            futures.update({pool.submit(mismatch.run, batch, library, work, timeout): batch for batch in mc})
+            try:
+                for done, future in enumerate(as_completed(futures), 1):
+                    item = futures[future]
+                    found = tables if isinstance(item, Job) else draws
+                    found[item], seconds[item.name] = future.result()
+                    log(f"  [{done}/{len(futures)}] {item.name}: {seconds[item.name]:.1f} s")
+            except BaseException:
+                for future in futures:
+                    future.cancel()
+                raise
+
+        # Write the tables, the fit and an index, then move them into place
+        for job, arrays in tables.items():
+            folder = partial / job.device
+            folder.mkdir(parents=True, exist_ok=True)
+            np.savez_compressed(folder / f"{job.corner}_{job.temp}C.npz", **arrays,
+                                **{f"axis_{key}": value for key, value in grids[job.device].items()})
+        if draws:
+            (partial / "pelgrom.json").write_text(json.dumps(mismatch.fit(draws), indent=2) + "\n")
+        index = {"kit": kit_name, "vdd": vdd, "devices": list(devices), "corners": list(corners),
+                 "temps": list(temps), "library": str(library), "quantities": list(QUANTITIES),
+                 "junctions": {"area": "F/um^2", "perimeter": "F/um", "gate_edge": "F/um"},
+                 "thread_seconds": {name: round(value, 1) for name, value in sorted(seconds.items())},
+                 "wall_seconds": round(time.monotonic() - started, 1), "threads": jobs}
+        (partial / "index.json").write_text(json.dumps(index, indent=2) + "\n")
+        shutil.rmtree(work)
+        shutil.rmtree(out, ignore_errors=True)
+        partial.rename(out)
     except BaseException:
         shutil.rmtree(partial, ignore_errors=True)
         raise
 
-
-def _build(kit_name, devices, vdd, out, partial, library, grids, todo, mc, jobs, timeout, log):
-    from . import mismatch
-
-    # Spread the runs over the cores, sweeps first because they are longer; the first failure cancels the rest
-    work = partial / "runs"
-    started = time.monotonic()
-    tables, draws, seconds = {}, {}, {}
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {pool.submit(build_one, job, library, grids[job.device], work, timeout): ("dc", job) for job in todo}
-        futures.update({pool.submit(mismatch.run, item, library, work, timeout): ("mc", item) for item in mc})
-        try:
-            for done, future in enumerate(as_completed(futures), 1):
-                kind, item = futures[future]
-                result = future.result()
-                if kind == "dc":
-                    tables[item], seconds[item.name] = result
-                else:
-                    draws[item], seconds[item.name] = result
-                log(f"  [{done}/{len(futures)}] {item.name}: {seconds[item.name]:.1f} s")
-        except BaseException:
-            for future in futures:
-                future.cancel()
-            raise
-
-    # Write the tables, the fit and an index, then move them into place
-    for job, arrays in tables.items():
-        folder = partial / job.device
-        folder.mkdir(parents=True, exist_ok=True)
-        np.savez_compressed(folder / f"{job.corner}_{job.temp}C.npz", **arrays,
-                            **{f"axis_{key}": value for key, value in grids[job.device].items()})
-    pelgrom = mismatch.fit(draws) if draws else {}
-    if pelgrom:
-        (partial / "pelgrom.json").write_text(json.dumps(pelgrom, indent=2) + "\n")
-    index = {"kit": kit_name, "vdd": vdd, "devices": list(devices), "corners": list(dict.fromkeys(job.corner for job in todo)),
-             "temps": list(dict.fromkeys(job.temp for job in todo)),
-             "library": str(library), "quantities": list(QUANTITIES),
-             "junctions": {"area": "F/um^2", "perimeter": "F/um", "gate_edge": "F/um"},
-             "thread_seconds": {name: round(value, 1) for name, value in sorted(seconds.items())},
-             "wall_seconds": round(time.monotonic() - started, 1), "threads": jobs}
-    (partial / "index.json").write_text(json.dumps(index, indent=2) + "\n")
-    shutil.rmtree(work)
-    shutil.rmtree(out, ignore_errors=True)
-    partial.rename(out)
     size = sum(path.stat().st_size for path in out.rglob("*") if path.is_file())
     log(f"isadel lut: wrote {out} ({size / 1e6:.1f} MB) in {index['wall_seconds']:.0f} s, "
         f"{sum(seconds.values()) / 60:.1f} thread-minutes")

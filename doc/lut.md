@@ -41,10 +41,20 @@ The kit models mismatch as a threshold shift of sw_mm_vth0 / sqrt(W·L·mult) fo
 | nfet_01v8_lvt | 5.77 | 0.11 | 5.456 | 23.0 mV at 0.42/0.15 um | 23.67 mV |
 | pfet_01v8_lvt | 11.51 | 0.32 | 10.89 | 30.0 mV at 0.42/0.35 um | 30.92 mV |
 
-The coefficients come from `make lut` in the CI run of this release, and match the 60-sample table built by `tests/test_lut.py`. The direct runs are the ones of `tests/test_lut.py::test_pelgrom_against_direct_run`, which uses seeds 1 to 60 and VGS = 0.6 V. The plan's earlier 60-sample figures were 23.7 mV and 27.5 mV. A_β is small because the current factor moves only through the threshold's effect on mobility, and the sizing uses A_VT alone.
+The coefficients come from `make lut` in the CI run of commit 7a46de5, and match the 60-sample table built by `tests/test_lut.py`. The direct runs are the ones of `tests/test_lut.py::test_pelgrom_against_direct_run`, which uses seeds 1 to 60 and VGS = 0.6 V. The plan's earlier 60-sample figures were 23.7 mV and 27.5 mV. A_β is small because the current factor moves only through the threshold's effect on mobility, so A_VT is the coefficient that matters for the delay cells.
 
 Note that a multi-finger device written as `m=nf` alone gets the spread of a single finger, because ngspice does not pass `m` to the models' `mult`. The netlist therefore writes `mult` equal to `m`.
 
 ## Run time
 
-The tables cost about 5 thread-minutes (18 sweeps of about 13 s, of which about 6.5 s is loading the models, and 8 Monte Carlo runs of about 9 s). `build/lut/index.json` lists the seconds of every run.
+The tables cost about 5 thread-minutes (18 sweeps of about 13 s, of which about 6.5 s is loading the models, and 8 Monte Carlo runs of about 9 s). `build/lut/index.json` lists the seconds of every run. In the CI run of commit 7a46de5 on eight cores, `make lut` took 45 s and 4.4 thread-minutes.
+
+`tools/lut_benchmark.py` times the 18 sweeps (both devices, nine corner and temperature pairs, no Monte Carlo part) with `isadel lut` on two cores against one ngspice process that runs the same grid serially on one core. The serial deck loads each corner once, with both devices in one circuit, and sets each temperature with `option temp`. `tests/test_lut_benchmark.py` checks that its sweeps equal the tool's.
+
+| Run (`python tools/lut_benchmark.py --cores 0,1 --serial-core 0`, commit 7a46de5) | Wall time |
+|---|---|
+| `isadel lut --samples 0 --jobs 2` under `taskset -c 0,1` | 102 s |
+| one serial ngspice run of the same grid under `taskset -c 0` | 194 s |
+| ratio | 1.89 |
+
+The tables without the Monte Carlo part take 80.8 MB. A first version of the serial deck loaded one circuit for each of the 18 runs, and ngspice took longer to load each further circuit (about 22, 46, 72 and 96 s for the second to the fifth), so that version was stopped and the serial deck loads each corner once.
