@@ -38,7 +38,7 @@ Inside the tree, run the package as `.venv/bin/python -m isadel.cli ...`. The Ma
 | VDS | 0 to 1.3 V in 50 mV steps |
 | VSB | 0, 0.2 and 0.4 V |
 
-Each table `build/lut/DEVICE/CORNER_TEMPC.npz` holds ID, gm, gds, gmb, Vth, Cgg, Cgs, Cgd and Cdd, and the drain junction capacitance per um² of area, per um of perimeter and per um of gate edge against the drain-bulk voltage. Magnitudes are stored, so a pfet reads like an nfet. `isadel.lookup.Table` derives gm/ID, ft, intrinsic gain and current density, and interpolates in the manner of the gm/ID starter kit's lookup, for example the VGS or the width that gives a gm/ID, L and drain current. A Monte Carlo sweep of the kit's `tt_mm` models (60 fixed seeds, one `setseed` and `reset` per sample, four areas per device) gives the Pelgrom coefficients of threshold and current factor in `build/lut/pelgrom.json`, and `build/lut/index.json` records the grid and the seconds of every run. The tables take about 80 MB and are built in CI, never committed. `make lut` builds them in about 1 minute on eight cores and about 2.5 minutes on two (5 thread-minutes). If a run fails or the input is wrong, the command exits with code 2 and leaves no table behind. `doc/lut.md` gives the coefficients and the timing of the tables.
+Each table `build/lut/DEVICE/CORNER_TEMPC.npz` holds ID, gm, gds, gmb, Vth, Cgg, Cgs, Cgd and Cdd, and the drain junction capacitance per um² of area, per um of perimeter and per um of gate edge against the drain-bulk voltage. Magnitudes are stored, so a pfet reads like an nfet. `isadel.lookup.Table` derives gm/ID, ft, intrinsic gain and current density, and interpolates in the manner of the gm/ID starter kit's lookup, for example the VGS or the width that gives a gm/ID, L and drain current. A Monte Carlo sweep of the kit's `tt_mm` models (60 fixed seeds, one `setseed` and `reset` per sample, four areas per device) gives the Pelgrom coefficients of threshold and current factor in `build/lut/pelgrom.json`, and `build/lut/index.json` records the corners, the temperatures and the seconds of every run. The tables take about 80 MB and are built in CI, never committed. `make lut` builds them in about 1 minute on eight cores and about 2.5 minutes on two (5 thread-minutes). If a run fails or the input is wrong, the command exits with code 2 and leaves no table behind. `doc/lut.md` gives the coefficients and the timing of the tables.
 
 ## Layout flow
 
