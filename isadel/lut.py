@@ -5,7 +5,6 @@ import math
 import os
 import re
 import shutil
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
@@ -14,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import kit, raw
+from . import kit, raw, spice
 from .params import VDD_RANGE
 
 # Devices of the tool, with their length grids in um
@@ -144,30 +143,10 @@ def deck(job, library, grid):
 
 
 def run_ngspice(folder, deck_text, timeout):
-    if shutil.which("ngspice") is None:
-        raise LutError("ngspice is not on PATH")
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "sweep.sp").write_text(deck_text)
-    env = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder))
     try:
-        done = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=folder, env=env, capture_output=True,
-                              text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise LutError(f"ngspice in {folder} ran past {timeout} s") from None
-    output = done.stdout + done.stderr
-    (folder / "ngspice.out").write_text(output)
-    if done.returncode != 0:
-        raise LutError(f"ngspice failed in {folder} (exit {done.returncode}); see ngspice.out there")
-    if not output.strip():
-        raise LutError(f"ngspice printed nothing in {folder}")
-    for line in output.splitlines():
-        text = line.strip().lower()
-        if text.startswith("error") or "could not find a valid modelname" in text or "timestep too small" in text:
-            raise LutError(f"ngspice reported '{line.strip()[:120]}' in {folder}")
-    if "isadel-lut-done" not in output:
-        raise LutError(f"ngspice in {folder} stopped before the end of its sweeps")
-    return output
+        return spice.run(deck_text, folder, "sweep", timeout, init=SPICEINIT, marker="isadel-lut-done")
+    except spice.SpiceError as error:
+        raise LutError(str(error)) from None
 
 
 def collect(job, folder, grid):

@@ -6,6 +6,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
+FAULT = re.compile(r"^\s*error.*$|^.*(could not find a valid modelname|timestep too small).*$", re.I | re.M)
 MEASURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)", re.MULTILINE)
 
 
@@ -13,7 +14,8 @@ class SpiceError(Exception):
     pass
 
 
-def run(deck, folder, name="run", timeout=600):
+def run(deck, folder, name="run", timeout=600, init=None, marker=None):
+    """Run a deck in batch mode; init is the text of a start-up file, marker a line the deck must reach"""
     if shutil.which("ngspice") is None:
         raise SpiceError("ngspice is not on PATH")
     folder = Path(folder)
@@ -21,17 +23,28 @@ def run(deck, folder, name="run", timeout=600):
     path = folder / f"{name}.sp"
     path.write_text(deck)
 
-    # Keep each run on one thread
+    # Keep each run on one thread, with its own start-up file if one is given
     env = dict(os.environ, OMP_NUM_THREADS="1")
+    if init is not None:
+        (folder / ".spiceinit").write_text(init)
+        env["SPICE_USERINIT_DIR"] = str(folder)
     try:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=env, capture_output=True,
                               text=True, timeout=timeout)
     except subprocess.TimeoutExpired:
         raise SpiceError(f"ngspice on {path} ran past {timeout} s") from None
     output = done.stdout + done.stderr
-    (folder / f"{name}.out").write_text(output)
-    if done.returncode != 0 or re.search(r"^\s*Error|could not find a valid modelname", output, re.MULTILINE):
-        raise SpiceError(f"ngspice failed on {path} (exit {done.returncode}); see {folder / (name + '.out')}")
+    log = folder / f"{name}.out"
+    log.write_text(output)
+    if done.returncode != 0:
+        raise SpiceError(f"ngspice failed on {path} (exit {done.returncode}); see {log}")
+    if not output.strip():
+        raise SpiceError(f"ngspice printed nothing for {path}")
+    fault = FAULT.search(output)
+    if fault:
+        raise SpiceError(f"ngspice reported '{fault.group(0).strip()[:120]}' for {path}; see {log}")
+    if marker and marker not in output:
+        raise SpiceError(f"ngspice stopped before the end of {path}; see {log}")
     return output
 
 
