@@ -76,14 +76,14 @@ def parser():
     # Netlists and layout
     net = sub.add_parser("netlist", help="write the SPICE netlist of a cell from the parameter file")
     net.add_argument("cells", nargs="+", metavar="CELL")
-    net.add_argument("--params", default="params/vcdl.yaml")
+    net.add_argument("--params", help="parameter file for every cell (default: params/CELL.yaml)")
     net.add_argument("--kit", default="sky130A")
     net.add_argument("--out", default="netlists")
     net.set_defaults(func=run_netlist)
 
     lay = sub.add_parser("layout", help="draw, place and route a cell into GDS")
     lay.add_argument("cells", nargs="+", metavar="CELL")
-    lay.add_argument("--params", default="params/vcdl.yaml")
+    lay.add_argument("--params", help="parameter file for every cell (default: params/CELL.yaml)")
     lay.add_argument("--kit", default="sky130A")
     lay.add_argument("--out", default="build/gds")
     lay.set_defaults(func=run_layout)

@@ -102,9 +102,9 @@ def write(params, name, out, source):
 
 def main(args):
     try:
-        params = parameters.load_for(args.params, args.kit, args.cells)
-        for name in args.cells:
-            path = write(params, name, args.out, args.params)
+        loaded = parameters.load_for(args.params, args.kit, args.cells)
+        for name, params in loaded.items():
+            path = write(params, name, args.out, parameters.path_for(name, args.params))
             print(f"isadel netlist: wrote {path}")
     except (kit.KitError, parameters.ParamError) as error:
         print(f"isadel netlist: {error}", file=sys.stderr)

@@ -94,10 +94,19 @@ def line(params, cell):
     return params["lines"][cell]
 
 
+def path_for(cell, given=None):
+    """The parameter file given on the command line, else the cell's own file"""
+    return Path(given) if given else Path("params") / f"{cell}.yaml"
+
+
 def load_for(path, kit_name, cells):
-    """Check the kit and load the parameter file for the named lines"""
+    """Check the kit and load the parameter file of each named line, as {cell: params}"""
     kit.kit_path(kit_name)
-    params = load(path)
+    loaded = {}
     for name in cells:
+        if not path and not path_for(name).is_file():
+            raise ParamError(f"unknown cell '{name}': there is no parameter file {path_for(name)}")
+        params = load(path_for(name, path))
         line(params, name)
-    return params
+        loaded[name] = params
+    return loaded

@@ -143,7 +143,7 @@ def deck(sizes):
 
 @pytest.fixture(scope="module")
 def figures(tmp_path_factory):
-    sizes = parameters.load(ROOT / "params/vcdl.yaml")
+    sizes = parameters.load(ROOT / "params/vcdl16.yaml")
     print(f"simulating a 4-cell chain at tt, VCN = {VCN} V, VCP = {VCP} V, {LOAD * 1e15:g} fF per output")
     output = run(deck(sizes), tmp_path_factory.mktemp("hand_delay"))
     values = measures(output, NAMES)

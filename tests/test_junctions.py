@@ -11,7 +11,7 @@ from isadel.layout.primitives import Canvas
 from isadel.spice import measures, run
 
 ROOT = Path(__file__).resolve().parents[1]
-SIZES = parameters.load(ROOT / "params" / "vcdl.yaml")
+SIZES = parameters.load(ROOT / "params" / "vcdl16.yaml")
 ROLES = [(group, role) for group in parameters.ROLES for role in parameters.ROLES[group]]
 DIFF, POLY = (65, 20), (66, 20)
 

@@ -15,13 +15,13 @@ from isadel import netlist, params as parameters
 from isadel.layout import build
 
 ROOT = Path(__file__).resolve().parents[1]
-PARAMS = ROOT / "params" / "vcdl.yaml"
+PARAMS = ROOT / "params"
 POLY, DIFF = (66, 20), (65, 20)
 LABEL_LAYERS = {(68, 5), (69, 5), (70, 5)}
 
 
-def run_layout(cells, out, params=PARAMS, kit="sky130A"):
-    args = argparse.Namespace(cells=list(cells), params=str(params), kit=kit, out=str(out))
+def run_layout(cells, out, params=None, kit="sky130A"):
+    args = argparse.Namespace(cells=list(cells), params=params and str(params), kit=kit, out=str(out))
     return build.main(args)
 
 
@@ -88,7 +88,7 @@ def built(tmp_path_factory):
 
 @pytest.mark.parametrize("name", ["vcdl16", "vcdl15"])
 def test_line_has_its_top_cell_ports_and_cells(built, name):
-    params = parameters.load(PARAMS)
+    params = parameters.load(PARAMS / f"{name}.yaml")
     active = params["lines"][name]["cells"]
     layout, top = read(built / f"{name}.gds", name)
     assert top is not None, f"{name}.gds has no cell {name}"
@@ -109,7 +109,7 @@ def test_line_has_its_top_cell_ports_and_cells(built, name):
 
 
 def test_sizes_follow_the_parameter_file(tmp_path):
-    data = yaml.safe_load(PARAMS.read_text())
+    data = yaml.safe_load((PARAMS / "vcdl15.yaml").read_text())
     data["cell"]["input_n"] = {"w": 1.0, "l": 0.18, "nf": 2}
     data["cell"]["input_p"] = {"w": 1.26, "l": 0.5, "nf": 3}
     data["cell"]["starve_n"] = {"w": 0.42, "l": 2.0, "nf": 2}

@@ -25,9 +25,10 @@ def test_valid_file_loads():
     assert sizes["lines"] == {"vcdl16": {"cells": 16, "dummies": 2}, "vcdl15": {"cells": 15, "dummies": 2}}
 
 
-def test_project_file_loads():
-    sizes = load(ROOT / "params" / "vcdl.yaml")
-    assert set(sizes["lines"]) == {"vcdl16", "vcdl15"}
+def test_project_files_load():
+    for cell in ("vcdl16", "vcdl15"):
+        sizes = load(ROOT / "params" / f"{cell}.yaml")
+        assert set(sizes["lines"]) == {cell}
 
 
 def test_every_role_has_its_kind():

@@ -38,7 +38,7 @@ meas tran t_pf_loaded trig v(a) val=0.6 fall=1 targ v(p_load) val=0.6 fall=1
 
 @pytest.fixture(scope="module")
 def figures(tmp_path_factory):
-    sizes = parameters.load(ROOT / "params/vcdl.yaml")
+    sizes = parameters.load(ROOT / "params/vcdl16.yaml")
     text = "\n".join(netlist.tapbuf(sizes))
     print("simulating a tap buffer with 10 fF on its phase output")
     output = run(deck(text, "10f"), tmp_path_factory.mktemp("tapbuf"))

@@ -132,7 +132,7 @@ def write(kit, top, path):
 
 def main(args):
     try:
-        params = parameters.load_for(args.params, args.kit, args.cells)
+        loaded = parameters.load_for(args.params, args.kit, args.cells)
     except (kits.KitError, parameters.ParamError) as error:
         print(f"isadel layout: {error}", file=sys.stderr)
         return 2
@@ -141,7 +141,7 @@ def main(args):
     for name in args.cells:
         try:
             kit = cells.Kit()
-            built = line(kit, params, name)
+            built = line(kit, loaded[name], name)
         except ModuleNotFoundError as error:
             print(f"isadel layout: {error}; the layout needs laygo2 0.6.9 with numpy, PyYAML and matplotlib",
                   file=sys.stderr)
