@@ -19,6 +19,11 @@ def run_netlist(args):
     return netlist.main(args)
 
 
+def run_size_vcdl(args):
+    from .size import vcdl
+    return vcdl.main(args)
+
+
 def run_lut(args):
     from . import lut
     return lut.main(args)
@@ -61,9 +66,23 @@ def parser():
     lut.set_defaults(func=run_lut)
 
     size = sub.add_parser("size", help="size a block from the tables")
-    size.add_argument("block", choices=["vcdl", "ota"])
-    size.add_argument("rest", nargs=argparse.REMAINDER)
-    size.set_defaults(func=not_built("size", "sizes come from params/vcdl.yaml until the sizing tool exists"))
+    blocks = size.add_subparsers(dest="block", required=True)
+    vcdl = blocks.add_parser("vcdl", help="C·V/I sizing of a delay line")
+    vcdl.add_argument("--cells", type=int, required=True)
+    vcdl.add_argument("--dummies", type=int, default=2)
+    vcdl.add_argument("--fref", type=float, default=100e6)
+    vcdl.add_argument("--kit", default="sky130A")
+    vcdl.add_argument("--lut", default="build/lut")
+    vcdl.add_argument("--spec", default="signoff/dllcore.limits.toml")
+    vcdl.add_argument("--wiring", default="params/wiring.yaml")
+    vcdl.add_argument("--params-out", default="params")
+    vcdl.add_argument("--netlist-out", default="netlists")
+    vcdl.add_argument("--report-out", default="reports")
+    vcdl.add_argument("--work", default="build/size", help="folder for the calibration runs")
+    vcdl.set_defaults(func=run_size_vcdl)
+    ota = blocks.add_parser("ota", help="gm/ID sizing of the control OTA")
+    ota.add_argument("rest", nargs=argparse.REMAINDER)
+    ota.set_defaults(func=not_built("size-ota", "the OTA comes with dll_ctrl"))
 
     bench = sub.add_parser("bench", help="run the benches over a grid and compare with predictions")
     bench.add_argument("rest", nargs=argparse.REMAINDER)

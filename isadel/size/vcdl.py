@@ -1,0 +1,536 @@
+"""isadel size vcdl"""
+
+import json
+import math
+import sys
+import tomllib
+from pathlib import Path
+
+import yaml
+
+from .. import kit, netlist, params as parameters
+from ..lookup import LookupError as TableError
+from ..lookup import pelgrom as read_pelgrom
+from ..spice import SpiceError, measures, run
+from . import model
+from .model import SWING, Corner, Line, ModelError, Tables
+
+SPEC = Path("signoff/dllcore.limits.toml")
+WIRING = Path("params/wiring.yaml")
+PAIR = (16, 15)
+RANGE = (0.85, 1.15)
+HARMONIC = 1.8
+SIGMA_LIMIT = 0.023
+BUDGET = {16: 79e-6, 15: 45e-6}
+PHASE_LOAD = {16: 10e-15, 15: 0.0}
+
+# Fixed choices: lengths in um, and the widest finger that the rows of the layout take
+STARVE_L = 1.0
+CONST_L = {"n": 2.0, "p": 1.0}
+BIAS_L = 8.0
+INPUT_W_MAX = 4.0
+SWITCH = (0.75, 0.25)
+FINGER_MAX = 2.0
+DIODE_GM_ID = {"n": 8.0, "p": 8.0}
+BUFFER = {
+    "inv1_n": (0.42, 0.15), "inv1_p": (0.42, 0.35),
+    "inv2_n": (0.42, 0.15), "inv2_p": (0.42, 0.35),
+}
+
+# Margins of the model: the range rules hold with this much to spare besides the bias devices' 3 sigma
+MARGIN = 0.03
+CALIBRATION_ROUNDS = 6
+CALIBRATION_TOLERANCE = 0.02
+
+
+class SizeError(Exception):
+    pass
+
+
+def corners(spec=SPEC):
+    path = Path(spec)
+    if not path.is_file():
+        raise SizeError(f"specification {path} not found")
+    with path.open("rb") as handle:
+        data = tomllib.load(handle)
+    found = [Corner(c["name"], c["process"], float(c["vdd"]), int(c["temp"])) for c in data.get("corner", [])]
+    if not any(corner.name == "tt" for corner in found):
+        raise SizeError(f"{path} has no tt corner")
+    return found
+
+
+def device(kind, w, l, nf=1):
+    return {"kind": kind, "w": round(w, 2), "l": round(l, 2), "nf": int(nf)}
+
+
+def fingers(kind, total, l):
+    """Split a total width into equal fingers no wider than FINGER_MAX"""
+    count = max(1, math.ceil(total / FINGER_MAX - 1e-9))
+    width = max(parameters.MIN_W, total / count)
+    return device(kind, math.ceil(width * 100) / 100, l, count)
+
+
+def input_devices(pelgrom, tables, vdd, sigma, current):
+    """Input pair: the threshold budget split as the Pelgrom coefficients, and a switch strong enough to
+    carry the stage current three quarters into its input swing; the least capacitance that holds both"""
+    a_n = pelgrom["nfet_01v8_lvt"]["a_vt_mv_um"] * 1e-3
+    a_p = pelgrom["pfet_01v8_lvt"]["a_vt_mv_um"] * 1e-3
+    scale = (a_n + a_p) / (sigma * vdd) ** 2
+    chosen = []
+    for kind, table, coefficient, wanted in ((parameters.NFET, tables.n, a_n, current["n"]),
+                                              (parameters.PFET, tables.p, a_p, current["p"])):
+        area = coefficient * scale
+        best = None
+        steps = round((1.0 - parameters.MIN_L[kind]) / 0.01)
+        for step in range(steps + 1):
+            length = round(parameters.MIN_L[kind] + 0.01 * step, 2)
+            try:
+                density = table.at("id", length, 1.0, SWITCH[0] * vdd, SWITCH[1] * vdd)
+            except TableError as error:
+                raise SizeError(f"input device: {error}") from None
+            width = max(parameters.MIN_W, wanted / density, area / length)
+            if width > INPUT_W_MAX:
+                continue
+            entry = device(kind, math.ceil(width * 100) / 100, length)
+            cost = model.gate(tables, entry, vdd) + model.drain(tables, entry, vdd)
+            if best is None or cost < best[0]:
+                best = (cost, entry)
+        if best is None:
+            raise SizeError(f"no {kind} input device up to {INPUT_W_MAX} um carries {wanted * 1e6:.1f} uA")
+        chosen.append(best[1])
+    return tuple(chosen)
+
+
+def bias_devices(tables):
+    """Diodes at the longest tabled L and a moderate gm/ID, so that their mismatch moves the slow end little"""
+    try:
+        w_n = tables.n.width_for(DIODE_GM_ID["n"], BIAS_L, model.IBIAS, 0.6)
+        w_p = tables.p.width_for(DIODE_GM_ID["p"], BIAS_L, model.IBIAS, 0.6)
+    except TableError as error:
+        raise SizeError(f"bias diodes: {error}") from None
+    diode_n = fingers(parameters.NFET, w_n, BIAS_L)
+    return {"diode_n": diode_n, "mirror_n": dict(diode_n), "diode_p": fingers(parameters.PFET, w_p, BIAS_L)}
+
+
+def width_for_current(table, l, vgs, vds, current):
+    """Total width that carries the current at the bias, with the per-um current of the right bin"""
+    width = 1.0
+    for _ in range(8):
+        finger = min(FINGER_MAX, max(parameters.MIN_W, width / max(1, math.ceil(width / FINGER_MAX - 1e-9))))
+        density = table.at("id", l, finger, vgs, vds) / finger
+        if density <= 0:
+            raise SizeError(f"no current at VGS = {vgs:.3f} V, L = {l} um")
+        width = current / density
+    return width
+
+
+class Design:
+    """One line's sizes and its model at every corner"""
+
+    def __init__(self, cells, fref, folder, wiring, pelgrom, spec=SPEC):
+        self.cells = cells
+        self.fref = fref
+        self.period = 1 / fref
+        self.lock_delay = self.period / cells
+        self.corners = corners(spec)
+        self.tables = {corner.name: Tables.load(folder, corner) for corner in self.corners}
+        self.wiring = wiring
+        self.pelgrom = pelgrom
+        self.phase_load = PHASE_LOAD.get(cells, 0.0)
+        self.budget = BUDGET.get(cells)
+        self.fast_limit = RANGE[0] * self.period / max(PAIR)
+        self.slow_limit = RANGE[1] * self.period / min(PAIR)
+        self.harmonic_limit = HARMONIC * self.period / cells
+        self.k, self.crowbar, self.buffer_crowbar = 0.5, 0.15, 0.5
+        self.notes = []
+
+    @property
+    def tt(self):
+        return next(corner for corner in self.corners if corner.name == "tt")
+
+    @property
+    def buffers(self):
+        """Tap buffers and split buffers (with the detector inverter) of the line"""
+        return (self.cells + 1, 2) if self.cells == max(PAIR) else (2, 2)
+
+    def line(self, params, corner):
+        return Line(params, corner, self.tables[corner.name], self.cells, self.k, self.wiring,
+                    self.phase_load, self.crowbar, self.buffer_crowbar)
+
+    # Sizing
+    def size(self, sigma_input):
+        tt = self.tt
+        tables = self.tables["tt"]
+        vdd = tt.vdd
+        input_n, input_p = input_devices(self.pelgrom, tables, vdd, sigma_input, {"n": 10e-6, "p": 10e-6})
+        params = {
+            "kit": "sky130A", "vdd": vdd, "fref": self.fref,
+            "cell": {"input_n": input_n, "input_p": input_p},
+            "buffer": {role: device(parameters.NFET if role.endswith("_n") else parameters.PFET, w, l)
+                       for role, (w, l) in BUFFER.items()},
+            "bias": bias_devices(tables),
+            "lines": {f"vcdl{self.cells}": {"cells": self.cells, "dummies": 2}},
+        }
+
+        # Start from unit current devices, then set the slow end and the lock point
+        unit = {"starve_n": fingers(parameters.NFET, 1.0, STARVE_L), "starve_p": fingers(parameters.PFET, 1.0, STARVE_L),
+                "const_n": fingers(parameters.NFET, 1.0, CONST_L["n"]),
+                "const_p": fingers(parameters.PFET, 1.0, CONST_L["p"])}
+        params["cell"].update(unit)
+        slow_target = self.harmonic_limit
+        for _ in range(12):
+            for _ in range(4):
+                self.place(params, slow_target)
+                flow = self.line(params, tt).stage_currents(vdd / 2)
+                params["cell"]["input_n"], params["cell"]["input_p"] = input_devices(
+                    self.pelgrom, tables, vdd, sigma_input, {"n": flow.n, "p": flow.p})
+            self.place(params, slow_target)
+            worst = self.slow_window(params)
+            if worst is None:
+                raise SizeError("the slow end cannot meet the range rule at every corner with the bias devices' 3 sigma")
+            ratio_high, ratio_low = worst
+            wanted = min(slow_target / ratio_high, slow_target * 1.0)
+            if abs(wanted - slow_target) < 1e-14:
+                break
+            slow_target = wanted
+        if self.slow_window(params) is None:
+            raise SizeError("no slow end meets the range rule at every corner")
+        return params
+
+    def place(self, params, slow_target):
+        """Constant devices for the slow end at tt, starving devices for the lock delay at mid control"""
+        tt = self.tt
+        vdd = tt.vdd
+        tables = self.tables["tt"]
+        line = self.line(params, tt)
+        nodes = line.nodes
+        scale = self.k * vdd * (nodes.inner + nodes.tap)
+
+        # Equal currents on both sides keep the rising and falling delays equal
+        starve_slow = line.stage_currents(SWING)
+        wanted_const = scale / slow_target - (starve_slow.starve_n + starve_slow.starve_p) / 2
+        if wanted_const <= 0:
+            raise SizeError("the starving devices alone are faster than the slow end")
+        cell = params["cell"]
+        cell["const_n"] = fingers(parameters.NFET, width_for_current(
+            tables.n, CONST_L["n"], line.bias.vbn, vdd / 2, wanted_const), CONST_L["n"])
+        cell["const_p"] = fingers(parameters.PFET, width_for_current(
+            tables.p, CONST_L["p"], line.bias.vsg_p, vdd / 2, wanted_const), CONST_L["p"])
+
+        line = self.line(params, tt)
+        flow = line.stage_currents(vdd / 2)
+        wanted_starve = scale / self.lock_delay - (flow.const_n + flow.const_p) / 2
+        if wanted_starve <= 0:
+            raise SizeError(f"a cell delay of {self.lock_delay * 1e12:.1f} ps lies beyond the slow end at tt")
+        cell["starve_n"] = fingers(parameters.NFET, width_for_current(
+            tables.n, STARVE_L, vdd / 2, vdd / 2, wanted_starve), STARVE_L)
+        cell["starve_p"] = fingers(parameters.PFET, width_for_current(
+            tables.p, STARVE_L, vdd / 2, vdd / 2, wanted_starve), STARVE_L)
+
+    def slow_window(self, params):
+        """Worst ratios of the slow end, with 3 sigma and margin, to its upper and lower limits"""
+        high, low = 0.0, 0.0
+        for corner in self.corners:
+            line = self.line(params, corner)
+            slow = line.slow_end()
+            spread = 3 * model.sigma_slow_end(line, self.pelgrom) + MARGIN
+            high = max(high, slow * (1 + spread) / self.harmonic_limit)
+            low = max(low, self.slow_limit / (slow * (1 - spread)))
+        if low > 1:
+            return None
+        return high, low
+
+    # Calibration of k and of the crowbar charge against a simulated chain
+    def calibrate(self, params, folder):
+        tt = self.tt
+        line = self.line(params, tt)
+        vcn = tt.vdd / 2
+        output = run(calibration_deck(params, line, vcn), Path(folder), f"calibrate_{self.cells}",
+                     timeout=300, init="set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n",
+                     marker="calibration done")
+        values = measures(output, ["rise1", "rise2", "fall1", "fall2", "qcells", "qbuffers"])
+        simulated = (values["rise1"] + values["rise2"] + values["fall1"] + values["fall2"]) / 4
+        unit = Line(params, tt, self.tables["tt"], self.cells, 1.0, self.wiring, self.phase_load)
+        predicted = unit.delay(vcn)
+        nodes = unit.nodes
+        cells_charge = tt.vdd * (4 * nodes.inner + 4 * nodes.tap - nodes.parts["gates"])
+        buffer_charge = tt.vdd * 4 * (nodes.buffer_inner + nodes.phase + nodes.second_gates + nodes.detector)
+        return {
+            "k": simulated / predicted,
+            "crowbar": -values["qcells"] / cells_charge - 1,
+            "buffer_crowbar": -values["qbuffers"] / buffer_charge - 1,
+            "simulated": values,
+        }
+
+    def run(self, folder, log=print):
+        sigma_input = 0.019
+        params = None
+        for round_number in range(1, CALIBRATION_ROUNDS + 1):
+            for _ in range(6):
+                params = self.size(sigma_input)
+                worst = self.sigma_worst(params)
+                if worst <= SIGMA_LIMIT * 0.97:
+                    break
+                sigma_input *= 0.9
+            else:
+                raise SizeError(f"the cell sigma stays at {worst:.4f} above {SIGMA_LIMIT}")
+            found = self.calibrate(params, folder)
+            change = found["k"] / self.k - 1
+            log(f"isadel size vcdl: round {round_number}: k = {found['k']:.3f} ({change:+.1%}), "
+                f"crowbar {found['crowbar']:.2f} on the cells and {found['buffer_crowbar']:.2f} on the buffers")
+            # Damp the step, because a resized cell rounds its widths and k can swing about its value
+            self.k = (self.k + found["k"]) / 2 if round_number > 1 else found["k"]
+            self.crowbar, self.buffer_crowbar = found["crowbar"], found["buffer_crowbar"]
+            self.calibration = found
+            if abs(change) < CALIBRATION_TOLERANCE:
+                break
+        else:
+            raise SizeError(f"k did not settle within {CALIBRATION_ROUNDS} calibration runs")
+        return self.size(sigma_input)
+
+    def sigma_worst(self, params):
+        line = self.line(params, self.tt)
+        sigma = model.sigma_cell(line, self.pelgrom, self.tt.vdd / 2)
+        return max(edge["sigma"] for edge in sigma.values())
+
+    # Report
+    def report(self, params):
+        rows, broken = [], []
+        for corner in self.corners:
+            line = self.line(params, corner)
+            lock = line.lock(self.lock_delay)
+            row = {
+                "corner": corner.name,
+                "slow_end_ps": line.slow_end() * 1e12,
+                "fast_end_ps": line.fast_end() * 1e12,
+                "sigma_slow_end": model.sigma_slow_end(line, self.pelgrom),
+                "vcn_lock": lock,
+            }
+            if lock is not None:
+                flow = line.stage_currents(lock)
+                row.update({
+                    "share": line.share(lock),
+                    "kdl_ns_per_v": line.gain(lock) * 1e9,
+                    "const_ua": (flow.const_n + flow.const_p) / 2 * 1e6,
+                    "starve_ua": (flow.starve_n + flow.starve_p) / 2 * 1e6,
+                    "gm_us": {role: value * 1e6 for role, value in line.gm(lock).items()},
+                    "supply_ua": line.supply(self.fref, *self.buffers)["total"] * 1e6,
+                })
+                row["delay_ps"] = {edge: value * 1e12 for edge, value in line.delays(lock).items()}
+            rows.append(row)
+
+            # Range rules, with the bias devices' 3 sigma on the slow end
+            spread = 3 * row["sigma_slow_end"]
+            if corner.process == "ss" and row["fast_end_ps"] > self.fast_limit * 1e12:
+                broken.append(f"{corner.name}: fast end {row['fast_end_ps']:.0f} ps above {self.fast_limit * 1e12:.0f} ps")
+            if corner.process == "ff" and row["slow_end_ps"] * (1 - spread) < self.slow_limit * 1e12:
+                broken.append(f"{corner.name}: slow end {row['slow_end_ps']:.0f} ps less 3 sigma below "
+                              f"{self.slow_limit * 1e12:.0f} ps")
+            if row["slow_end_ps"] * (1 + spread) > self.harmonic_limit * 1e12:
+                broken.append(f"{corner.name}: slow end {row['slow_end_ps']:.0f} ps plus 3 sigma above "
+                              f"{self.harmonic_limit * 1e12:.0f} ps ({HARMONIC} T over the line)")
+            if lock is None:
+                broken.append(f"{corner.name}: no lock control inside {SWING} V to VDD - {SWING} V")
+
+        # Mismatch, current and the doubled-length fault at the tt lock point
+        tt_line = self.line(params, self.tt)
+        lock = rows[[c.name for c in self.corners].index("tt")]["vcn_lock"]
+        if lock is None:
+            raise SizeError("no lock control at tt")
+        sigma = model.sigma_cell(tt_line, self.pelgrom, lock)
+        worst = max(edge["sigma"] for edge in sigma.values())
+        if worst > SIGMA_LIMIT:
+            broken.append(f"cell sigma {worst:.4f} above {SIGMA_LIMIT}")
+        supply = tt_line.supply(self.fref, *self.buffers)
+        over = self.budget is not None and supply["total"] > self.budget
+        return {
+            "cells": self.cells,
+            "fref": self.fref,
+            "lock_delay_ps": self.lock_delay * 1e12,
+            "limits_ps": {"fast_end": self.fast_limit * 1e12, "slow_end": self.slow_limit * 1e12,
+                          "line_slowest": self.harmonic_limit * 1e12},
+            "k": self.k,
+            "crowbar": self.crowbar,
+            "buffer_crowbar": self.buffer_crowbar,
+            "calibration": getattr(self, "calibration", {}).get("simulated", {}),
+            "nodes_ff": {name: value * 1e15 for name, value in vars(tt_line.nodes).items() if isinstance(value, float)},
+            "corners": rows,
+            "lock_tt": {"vcn": lock, "vcp": self.tt.vdd - lock},
+            "sigma": {edge: {"sigma": value["sigma"], "terms": value["terms"]} for edge, value in sigma.items()},
+            "sigma_worst": worst,
+            "dnl": dnl_figures(worst, self.cells),
+            "fault_dnl": fault_dnl(tt_line, lock, self.cells) if self.cells == max(PAIR) else None,
+            "supply_ua": {part: value * 1e6 for part, value in supply.items()},
+            "budget_ua": None if self.budget is None else self.budget * 1e6,
+            "over_budget": over,
+            "broken": broken,
+        }
+
+
+def dnl_figures(sigma, cells, samples=30, limit=0.1):
+    """Chance that every cell delay of every sample stays within the DNL limit, both edges"""
+    single = math.erfc(limit / sigma / math.sqrt(2))
+    draws = samples * cells * 2
+    return {"sigma": sigma, "limit_in_sigma": limit / sigma, "draws": draws,
+            "pass_probability": (1 - single) ** draws}
+
+
+def fault_dnl(line, vcn, cells, victim=8):
+    """DNL of the line when the first starving NMOS of one cell is drawn at twice its length"""
+    cell = line.params["cell"]
+    faulted = dict(cell["starve_n"], l=cell["starve_n"]["l"] * 2)
+    vds = line.vdd / 2
+    flow = line.stage_currents(vcn)
+    weak = model.at(line.tables, "id", faulted, vcn, vds) + flow.const_n
+    scale = line.k * line.vdd
+    nominal = line.delays(vcn, flow)["rise"]
+    slow = scale * (line.nodes.inner / weak + line.nodes.tap / flow.p)
+    mean = (nominal * (cells - 1) + slow) / cells
+    return {"cell": victim, "device": f"Xc{victim + 1}.XSN1", "dnl": abs(slow - mean) / mean,
+            "faulted_ps": slow * 1e12, "nominal_ps": nominal * 1e12}
+
+
+def write_params(params, path, command):
+    cell_roles = ("input_n", "input_p", "starve_n", "starve_p", "const_n", "const_p")
+    lines = [f"# Generated by '{command}'; edit the sizing, not this file", f"kit: {params['kit']}",
+             f"vdd: {params['vdd']}", f"fref: {params['fref']:.4g}", "", "# Devices, in um; w is the width of one finger"]
+    for group, roles in (("cell", cell_roles), ("buffer", tuple(BUFFER)), ("bias", ("diode_n", "mirror_n", "diode_p"))):
+        lines.append(f"{group}:")
+        for role in roles:
+            entry = params[group][role]
+            lines.append(f"  {role + ':':10s}{{w: {entry['w']:g}, l: {entry['l']:g}, nf: {entry['nf']}}}")
+        lines.append("")
+    lines.append("lines:")
+    for name, line in params["lines"].items():
+        lines.append(f"  {name}: {{cells: {line['cells']}, dummies: {line['dummies']}}}")
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def calibration_deck(params, line, vcn):
+    """Four cells with split tap buffers at tt; the wiring of the line's nets is added as capacitors"""
+    nodes = line.nodes.parts
+    vdd = line.vdd
+    library = kit.model_library("sky130A")
+    cell_lines = netlist.dcell(params)
+    cell_lines.insert(-1, f"Cwire M VSS {nodes['wire_inner']:.4g}")
+    buffer_lines = netlist.tapbuf(params)
+    buffer_lines.insert(-1, f"Cwire X VSS {nodes['wire_buffer']:.4g}")
+    text = ["* delay cell calibration chain", f".lib {library} tt", f".temp {line.corner.temp}",
+            ".options klu reltol=1e-3 abstol=1e-12 vntol=1e-6",
+            *cell_lines, *buffer_lines, *netlist.vbias(params),
+            f"Vcells vcells 0 {vdd}", f"Vbuffers vbuffers 0 {vdd}", f"Vbias vbias 0 {vdd}",
+            f"Vcn vcn 0 {vcn}", f"Vcp vcp 0 {vdd - vcn}",
+            "Ib vbias ibias 1u", "Xbias ibias vbp vbias 0 vbias",
+            f"Vin in 0 pulse(0 {vdd} 1n 100p 100p 4.9n 10n)"]
+    for index in range(4):
+        a = "in" if index == 0 else f"d{index - 1}"
+        text.append(f"Xc{index} {a} d{index} vcp vcn vbp ibias vcells 0 dcell")
+        text.append(f"Xb{index} d{index} y{index} p{index} vbuffers 0 tapbuf")
+        text.append(f"Cw{index} d{index} 0 {nodes['wire_tap']:.4g}")
+        text.append(f"Cy{index} y{index} 0 {line.phase_load + nodes['wire_phase']:.4g}")
+        text.append(f"Cp{index} p{index} 0 {model.DETECTOR_LOAD + nodes['wire_detector']:.4g}")
+    half = vdd / 2
+    text += [".control", "tran 2p 22n 0 20p"]
+    for edge in ("rise", "fall"):
+        for index in (1, 2):
+            text.append(f"meas tran {edge}{index} trig v(d{index - 1}) val={half} {edge}=1 "
+                        f"targ v(d{index}) val={half} {edge}=1")
+    text += ["meas tran qcells integ i(vcells) from=11n to=21n",
+             "meas tran qbuffers integ i(vbuffers) from=11n to=21n",
+             "echo calibration done", ".endc", ".end", ""]
+    return "\n".join(text)
+
+
+def load_wiring(path, cell_name):
+    path = Path(path)
+    if not path.is_file():
+        raise SizeError(f"wiring file {path} not found; write it with tools/wiring.py")
+    try:
+        data = yaml.safe_load(path.read_text())
+    except yaml.YAMLError as error:
+        raise SizeError(f"wiring file {path} is not valid YAML: {error}") from None
+    if not isinstance(data, dict) or cell_name not in data:
+        raise SizeError(f"wiring file {path} has no entry for {cell_name}")
+    return data[cell_name]
+
+
+def check_args(args):
+    if args.cells < 2:
+        raise SizeError(f"--cells {args.cells}: a line needs at least 2 active cells")
+    if args.dummies != 2:
+        raise SizeError(f"--dummies {args.dummies}: a line has exactly 2 dummies, one at each end")
+    if not args.fref > 0:
+        raise SizeError(f"--fref {args.fref:g}: the reference frequency must be positive")
+
+
+def table_text(report):
+    """The sizing report as a short Markdown page"""
+    name = f"vcdl{report['cells']}"
+    lines = [f"# {name} sizing report", "",
+             f"Generated by `{report['command']}`. Cell delay at lock {report['lock_delay_ps']:.1f} ps, "
+             f"k = {report['k']:.3f}, crowbar charge {report['crowbar']:.2f} (cells) and "
+             f"{report['buffer_crowbar']:.2f} (tap buffers) of C·VDD.", "",
+             "| Corner | Slow end (ps) | Fast end (ps) | Slow end 3 sigma | VCN at lock (V) | Share | K_DL (ns/V) | Supply (uA) |",
+             "|---|---|---|---|---|---|---|---|"]
+    for row in report["corners"]:
+        lock = row["vcn_lock"]
+        cells = [row["corner"], f"{row['slow_end_ps']:.0f}", f"{row['fast_end_ps']:.0f}",
+                 f"{3 * row['sigma_slow_end']:.1%}"]
+        if lock is None:
+            cells += ["none", "", "", ""]
+        else:
+            cells += [f"{lock:.3f}", f"{row['share']:.2f}", f"{row['kdl_ns_per_v']:.1f}", f"{row['supply_ua']:.1f}"]
+        lines.append("| " + " | ".join(cells) + " |")
+    supply = report["supply_ua"]
+    budget = report["budget_ua"]
+    lines += ["", f"Lock controls at tt: VCN = {report['lock_tt']['vcn']:.3f} V, VCP = {report['lock_tt']['vcp']:.3f} V.",
+              f"Supply current at the tt lock point: {supply['total']:.1f} uA (cells {supply['cells']:.1f}, "
+              f"tap buffers {supply['buffers']:.1f}, bias {supply['bias']:.1f})"
+              + (f" against a budget of {budget:.0f} uA" if budget else "")
+              + (", over the budget." if report["over_budget"] else "."),
+              f"Cell delay sigma {report['sigma_worst']:.2%} (limit {SIGMA_LIMIT:.1%}); all "
+              f"{report['dnl']['draws']} cell delays of 30 samples stay below a DNL of 0.1 with a probability of "
+              f"{report['dnl']['pass_probability']:.3f}."]
+    if report["fault_dnl"]:
+        fault = report["fault_dnl"]
+        lines.append(f"Starving NMOS of cell {fault['cell']} at twice its length: rising delay {fault['faulted_ps']:.0f} ps "
+                     f"against {fault['nominal_ps']:.0f} ps, DNL {fault['dnl']:.3f}.")
+    lines += ["", "Rules not met: " + ("; ".join(report["broken"]) if report["broken"] else "none") + "."]
+    return "\n".join(lines) + "\n"
+
+
+def main(args):
+    command = (f"isadel size vcdl --cells {args.cells} --dummies {args.dummies} --fref {args.fref:g}")
+    name = f"vcdl{args.cells}"
+    try:
+        check_args(args)
+        kit.kit_path(args.kit)
+        wiring = load_wiring(args.wiring, name) if Path(args.wiring).is_file() else {}
+        if not wiring:
+            print(f"isadel size vcdl: no wiring for {name} in {args.wiring}, so only the devices count", file=sys.stderr)
+        design = Design(args.cells, args.fref, args.lut, wiring, read_pelgrom(args.lut), args.spec)
+        params = design.run(Path(args.work) / name)
+        report = design.report(params)
+    except (SizeError, ModelError, TableError, SpiceError, kit.KitError) as error:
+        print(f"isadel size vcdl: {error}", file=sys.stderr)
+        return 2
+    report["command"] = command
+    report["params"] = {group: params[group] for group in ("cell", "buffer", "bias")}
+    print(table_text(report))
+    if report["broken"]:
+        print(f"isadel size vcdl: {len(report['broken'])} rules not met, so nothing was written", file=sys.stderr)
+        return 1
+
+    # Write the sizes, the netlist and the report
+    path = write_params(params, Path(args.params_out) / f"{name}.yaml", command)
+    loaded = parameters.load(path)
+    netlist_path = netlist.write(loaded, name, args.netlist_out, path)
+    out = Path(args.report_out)
+    out.mkdir(parents=True, exist_ok=True)
+    (out / f"size_{name}.json").write_text(json.dumps(report, indent=1, sort_keys=True) + "\n")
+    (out / f"size_{name}.md").write_text(table_text(report))
+    print(f"isadel size vcdl: wrote {path}, {netlist_path} and {out}/size_{name}.json")
+    return 0
