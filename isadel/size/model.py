@@ -218,6 +218,10 @@ class Line:
     def stage_currents(self, vcn):
         return currents(self.tables, self.params, self.vdd, *self.controls(vcn), self.bias)
 
+    def delays_at(self, vcn, vcp):
+        """Rising and falling cell delay at controls given apart"""
+        return self.delays(vcn, currents(self.tables, self.params, self.vdd, vcn, vcp, self.bias))
+
     def delays(self, vcn, flow=None):
         """Rising and falling cell delay at VCN, with VCP = VDD - VCN"""
         flow = flow or self.stage_currents(vcn)
@@ -270,7 +274,8 @@ class Line:
         }
 
     def supply(self, fref, buffers, split_buffers):
-        """Supply current of the line at a clock of fref, in A, by part"""
+        """Supply current of the line at a clock of fref, in A, by part; the switched charge does not
+        depend on the controls"""
         nodes = self.nodes
         total_cells = self.cells + 2
         switched = total_cells * nodes.inner + (total_cells - 1) * nodes.tap + nodes.last

@@ -296,15 +296,25 @@ class Design:
     # Report
     def report(self, params):
         rows, broken = [], []
+        tt_lock = self.line(params, self.tt).lock(self.lock_delay)
+        if tt_lock is None:
+            raise SizeError("no lock control at tt")
         for corner in self.corners:
             line = self.line(params, corner)
             lock = line.lock(self.lock_delay)
+
+            # The benches hold the tt lock voltages at every corner
+            at_tt_lock = tt_lock
             row = {
                 "corner": corner.name,
                 "slow_end_ps": line.slow_end() * 1e12,
                 "fast_end_ps": line.fast_end() * 1e12,
                 "sigma_slow_end": model.sigma_slow_end(line, self.pelgrom),
                 "vcn_lock": lock,
+                "tt_controls": {"vcn": at_tt_lock, "vcp": self.tt.vdd - at_tt_lock,
+                                "delay_ps": {edge: value * 1e12 for edge, value in line.delays_at(
+                                    at_tt_lock, self.tt.vdd - at_tt_lock).items()},
+                                "supply_ua": line.supply(self.fref, *self.buffers)["total"] * 1e6},
             }
             if lock is not None:
                 flow = line.stage_currents(lock)
