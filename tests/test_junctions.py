@@ -161,3 +161,22 @@ def test_ngspice_sees_the_junctions(tmp_path):
     expected = copies * (sizes["AD"] * 1e-12 * CJ + sizes["PD"] * 1e-6 * CJSW)
     print(f"capbd rises by {rise * 1e15:.3f} fF, area x cj + perimeter x cjsw {expected * 1e15:.3f} fF")
     assert rise == pytest.approx(expected, rel=0.1)
+
+
+@pytest.mark.parametrize("name", ["vcdl16", "vcdl15"])
+def test_every_line_device_matches_its_drawing(name):
+    sizes = parameters.load(ROOT / "params" / f"{name}.yaml")
+    checked = 0
+    for block in netlist.subcircuits(sizes, name):
+        cell = block[0].split()[1]
+        for line in block[1:-1]:
+            words = line.split()
+            values = written(line)
+            entry = {"kind": words[5], "w": values["W"], "l": values["L"], "nf": int(values["m"])}
+            drawn = drawn_junctions(entry)
+            for key, value in drawn.items():
+                assert values[key] * entry["nf"] == pytest.approx(value, rel=0.01), f"{cell} {words[0]} {key}"
+            checked += 1
+        print(f"{name} {cell}: junctions match the drawn devices")
+    print(f"{name}: {checked} device lines checked")
+    assert checked

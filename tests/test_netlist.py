@@ -17,6 +17,7 @@ LINES = {"vcdl16": 16, "vcdl15": 15}
 # Device name prefix in the netlist and its role
 CELL_ROLES = {"SP": "starve_p", "CP": "const_p", "IP": "input_p", "IN": "input_n", "SN": "starve_n", "CN": "const_n"}
 BUFFER_ROLES = {"P1": "inv1_p", "N1": "inv1_n", "P2": "inv2_p", "N2": "inv2_n", "P3": "inv2_p", "N3": "inv2_n"}
+LOADS = {"vcdl16": "tapbuf_phase", "vcdl15": "tapload"}
 BIAS_ROLES = {"DN": "diode_n", "MN": "mirror_n", "DP": "diode_p"}
 
 
@@ -68,7 +69,7 @@ def test_each_subcircuit_once(built, name):
     text = (built[1] / f"{name}.spice").read_text()
     counts = Counter(re.findall(r"^\.subckt (\S+)", text, re.MULTILINE))
     print(f"{name}: {dict(counts)}")
-    assert counts == {"dcell": 1, "tapbuf": 1, "vbias": 1, name: 1}
+    assert counts == {"dcell": 1, "tapbuf": 1, LOADS[name]: 1, "vbias": 1, name: 1}
 
 
 @pytest.mark.parametrize("name", LINES)
@@ -92,48 +93,108 @@ def test_delay_cell(built, name):
     assert found["IN2"]["nodes"][0] == found["IP2"]["nodes"][0] == "Y"
 
 
+def check_sizes(found, sizes, group, roles):
+    for device, entry in found.items():
+        role = sizes[group][roles[device]]
+        assert (entry["kind"], entry["w"], entry["l"], entry["m"]) == (role["kind"], role["w"], role["l"], role["nf"]), device
+
+
 @pytest.mark.parametrize("name", LINES)
 def test_tap_buffer_and_bias(built, name):
     cells, _, sizes = built
     buffer = devices(cells[name]["tapbuf"]["body"])
+    assert cells[name]["tapbuf"]["ports"] == ["A", "Y", "P", "VDD", "VSS"]
     assert sorted(buffer) == sorted(BUFFER_ROLES)
-    for device, entry in buffer.items():
-        role = sizes["buffer"][BUFFER_ROLES[device]]
-        assert (entry["kind"], entry["w"], entry["l"], entry["m"]) == (role["kind"], role["w"], role["l"], role["nf"])
+    check_sizes(buffer, sizes, "buffer", BUFFER_ROLES)
     bias = devices(cells[name]["vbias"]["body"])
     assert sorted(bias) == sorted(BIAS_ROLES)
-    for device, entry in bias.items():
-        role = sizes["bias"][BIAS_ROLES[device]]
-        assert (entry["kind"], entry["w"], entry["l"], entry["m"]) == (role["kind"], role["w"], role["l"], role["nf"])
+    check_sizes(bias, sizes, "bias", BIAS_ROLES)
+
+
+def test_phase_buffer_has_no_detector_inverter(built):
+    cells, _, sizes = built
+    phase = cells["vcdl16"]["tapbuf_phase"]
+    found = devices(phase["body"])
+    print(f"tapbuf_phase: ports {phase['ports']}, devices {sorted(found)}")
+    assert phase["ports"] == ["A", "Y", "VDD", "VSS"]
+    assert sorted(found) == ["N1", "N2", "P1", "P2"]
+    check_sizes(found, sizes, "buffer", BUFFER_ROLES)
+
+    # The first inverter drives X and the second Y, and nothing else hangs on X
+    assert [found[device]["nodes"][:2] for device in ("P1", "N1", "P2", "N2")] == [
+        ["X", "A"], ["X", "A"], ["Y", "X"], ["Y", "X"]]
+
+
+def test_dummy_input_is_the_buffer_input(built):
+    cells, _, sizes = built
+    load = cells["vcdl15"]["tapload"]
+    found = devices(load["body"])
+    print(f"tapload: ports {load['ports']}, devices {sorted(found)}")
+    assert load["ports"] == ["A", "VDD", "VSS"]
+    assert sorted(found) == ["N1", "P1"]
+    check_sizes(found, sizes, "buffer", BUFFER_ROLES)
+
+    # Gates on A, and drain, source and bulk on the device's own rail, so no current flows
+    assert found["N1"]["nodes"] == ["VSS", "A", "VSS", "VSS"]
+    assert found["P1"]["nodes"] == ["VDD", "A", "VDD", "VDD"]
+    buffer = devices(cells["vcdl15"]["tapbuf"]["body"])
+    for device in ("N1", "P1"):
+        assert found[device]["junctions"] == buffer[device]["junctions"], device
+
+
+def line_instances(cells, name):
+    return [fields.split() for fields in cells[name][name]["body"]]
 
 
 @pytest.mark.parametrize("name, count", LINES.items())
 def test_line_ports_and_chain(built, name, count):
     cells, _, _ = built
     line = cells[name][name]
-    taps = [f"TAP{index}" for index in range(count + 1)]
+    taps = [f"TAP{index}" for index in range(count + 1)] if name == "vcdl16" else ["TAP0", f"TAP{count}"]
+    print(f"{name}: ports {' '.join(line['ports'])}")
     assert line["ports"] == ["IN", "VCP", "VCN", "IBIAS", "VDD", "VSS", *taps, "PD0", f"PD{count}"]
 
-    instances = [fields.split() for fields in line["body"]]
+    instances = line_instances(cells, name)
     by_cell = Counter(fields[-1] for fields in instances)
     print(f"{name}: {dict(by_cell)}")
-    assert by_cell == {"vbias": 1, "dcell": count + 2, "tapbuf": count + 1}
+    assert by_cell == {"vbias": 1, "dcell": count + 2, "tapbuf": 2, LOADS[name]: count - 1}
 
-    # One chain from IN through both dummies, with a buffer on tap 0 and every active tap
+    # One chain from IN through both dummies, on the tap nodes D0 to DN+1
     chain = [fields for fields in instances if fields[-1] == "dcell"]
+    assert [fields[0] for fields in chain] == [f"Xc{index}" for index in range(count + 2)]
     assert [fields[1] for fields in chain] == ["IN"] + [f"D{index}" for index in range(count + 1)]
     assert [fields[2] for fields in chain] == [f"D{index}" for index in range(count + 2)]
     assert all(fields[3:9] == ["VCP", "VCN", "VBP", "IBIAS", "VDD", "VSS"] for fields in chain)
-    buffers = [fields for fields in instances if fields[-1] == "tapbuf"]
-    assert [fields[1:3] for fields in buffers] == [[f"D{index}", f"TAP{index}"] for index in range(count + 1)]
-    assert [buffers[0][3], buffers[-1][3]] == ["PD0", f"PD{count}"]
+
+    # Split buffers on tap 0 and tap N, the same input on every tap between
+    ends = [fields[:4] for fields in instances if fields[-1] == "tapbuf"]
+    assert ends == [["Xb0", "D0", "TAP0", "PD0"], [f"Xb{count}", f"D{count}", f"TAP{count}", f"PD{count}"]]
+    loads = [fields for fields in instances if fields[-1] == LOADS[name]]
+    assert [fields[1] for fields in loads] == [f"D{index}" for index in range(1, count)]
+
+
+def test_dll1_taps_carry_phase_buffers(built):
+    cells, _, _ = built
+    loads = [fields for fields in line_instances(cells, "vcdl16") if fields[-1] == "tapbuf_phase"]
+    print(f"vcdl16: phase buffers on {', '.join(fields[1] for fields in loads)}")
+    assert loads == [[f"Xb{index}", f"D{index}", f"TAP{index}", "VDD", "VSS", "tapbuf_phase"] for index in range(1, 16)]
+
+
+def test_dll2_has_two_buffers_and_fourteen_dummy_inputs(built):
+    cells, _, _ = built
+    instances = line_instances(cells, "vcdl15")
+    buffers = [fields[0] for fields in instances if fields[-1].startswith("tapbuf")]
+    dummies = [fields for fields in instances if fields[-1] == "tapload"]
+    print(f"vcdl15: buffers {buffers}, {len(dummies)} dummy inputs")
+    assert buffers == ["Xb0", "Xb15"]
+    assert dummies == [[f"Xl{index}", f"D{index}", "VDD", "VSS", "tapload"] for index in range(1, 15)]
 
 
 @pytest.mark.parametrize("name", LINES)
 def test_junctions_and_mult(built, name):
     cells, _, sizes = built
     for cell, group, roles in (("dcell", "cell", CELL_ROLES), ("tapbuf", "buffer", BUFFER_ROLES),
-                               ("vbias", "bias", BIAS_ROLES)):
+                               (LOADS[name], "buffer", BUFFER_ROLES), ("vbias", "bias", BIAS_ROLES)):
         for device, entry in devices(cells[name][cell]["body"]).items():
             role = sizes[group][roles[device[:2]]]
             junction = geometry.junctions(role["w"], role["l"], role["nf"])
@@ -146,9 +207,10 @@ def test_junctions_and_mult(built, name):
 @pytest.mark.parametrize("name, count", LINES.items())
 def test_device_count(built, name, count):
     cells, _, _ = built
-    total = (count + 2) * 12 + (count + 1) * len(BUFFER_ROLES) + len(BIAS_ROLES)
+    per_load = {"tapbuf_phase": 4, "tapload": 2}[LOADS[name]]
+    total = (count + 2) * 12 + 2 * len(BUFFER_ROLES) + (count - 1) * per_load + len(BIAS_ROLES)
     counted = sum(len(devices(cells[name][cell]["body"])) * times for cell, times in
-                  (("dcell", count + 2), ("tapbuf", count + 1), ("vbias", 1)))
+                  (("dcell", count + 2), ("tapbuf", 2), (LOADS[name], count - 1), ("vbias", 1)))
     print(f"{name}: {counted} devices")
     assert counted == total
 
