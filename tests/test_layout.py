@@ -12,11 +12,12 @@ import pytest
 import yaml
 
 from isadel import netlist, params as parameters
-from isadel.layout import build
+from isadel.layout import build, parasitics
 
 ROOT = Path(__file__).resolve().parents[1]
 PARAMS = ROOT / "params"
 POLY, DIFF = (66, 20), (65, 20)
+MET2, MET3, MET3_LABEL = (69, 20), (70, 20), (70, 5)
 LABEL_LAYERS = {(68, 5), (69, 5), (70, 5)}
 
 
@@ -62,7 +63,8 @@ def gate_sizes(layout, top):
 def expected_gates(params, name):
     """(l, w) of every finger that the netlist of the line holds"""
     sizes = Counter()
-    text = "\n".join(netlist.dcell(params) + netlist.tapbuf(params) + netlist.vbias(params) + netlist.line(params, name))
+    blocks = netlist.subcircuits(params, name) + [netlist.line(params, name)]
+    text = "\n".join(line for block in blocks for line in block)
     per_cell, subckt = {}, None
     for line in text.splitlines():
         words = line.split()
@@ -100,12 +102,110 @@ def test_line_has_its_top_cell_ports_and_cells(built, name):
 
     print(f"{name}: checking cell counts")
     counts = instance_counts(layout, top)
+    inner = "tapbuf_phase" if name == "vcdl16" else "tapload"
     assert counts["dcell"] == active + 2
-    assert counts["tapbuf"] == active + 1
+    assert counts["tapbuf"] + counts["tapbuf_mirrored"] == 2
+    assert counts[inner] == active - 1
     assert counts["vbias"] == 1
 
     print(f"{name}: checking gate sizes against the netlist")
     assert gate_sizes(layout, top) == expected_gates(params, name)
+
+
+def tap_points(layout, top, kinds):
+    """Line x and y of the input (label A) of every instance of the tap loads named"""
+    found = []
+    for instance in top.each_inst():
+        cell = instance.cell
+        if cell.name in kinds:
+            labels = [shape.text for shape in cell.shapes(layout.layer(*MET3_LABEL)).each() if shape.is_text()]
+            (label,) = [text for text in labels if text.string == "A"]
+            found.append(instance.trans * kdb.Point(label.trans.disp))
+    return sorted(found, key=lambda point: (point.y, point.x))
+
+
+@pytest.mark.parametrize("name", ["vcdl16", "vcdl15"])
+def test_tap_0_and_tap_n_end_side_by_side(built, name):
+    layout, top = read(built / f"{name}.gds", name)
+    width = layout.cell("dcell").bbox().width() - 360
+    inner = "tapbuf_phase" if name == "vcdl16" else "tapload"
+    first, last = tap_points(layout, top, ("tapbuf", "tapbuf_mirrored"))
+    others = tap_points(layout, top, (inner,))
+    middle = top.bbox().center().y
+    print(f"{name}: tap 0 input at ({first.x / 1000:.2f}, {first.y / 1000:.2f}) um, "
+          f"tap N input at ({last.x / 1000:.2f}, {last.y / 1000:.2f}) um, {abs(first.x - last.x) / 1000:.2f} um apart")
+
+    # One split buffer in each row, both left of every other tap load and within a cell width
+    assert first.y < middle < last.y
+    assert abs(first.x - last.x) < width
+    assert max(first.x, last.x) < min(point.x for point in others)
+
+    # The rows fold back: the other loads reach from the left end to the right end in both rows
+    rows = [[point.x for point in others if (point.y < middle) == below] for below in (True, False)]
+    print(f"{name}: {len(rows[0])} loads in the bottom row, {len(rows[1])} in the top row")
+    assert rows[0] and rows[1]
+    assert abs(max(rows[0]) - max(rows[1])) < width
+
+
+def route(layout, top, net):
+    """Top-level met2 and met3 boxes reached from the met3 pin of net through via2"""
+    boxes = {layer: [shape.bbox() for shape in top.shapes(layout.layer(*layer)).each() if shape.is_box()]
+             for layer in (MET2, MET3)}
+    vias = [instance.trans.disp for instance in top.each_inst() if instance.cell.name == "via2_stack"]
+    (pin,) = [shape.text.trans.disp for shape in top.shapes(layout.layer(*MET3_LABEL)).each()
+              if shape.is_text() and shape.text.string == net]
+    reached = {(MET3, box) for box in boxes[MET3] if box.contains(pin)}
+    grown = True
+    while grown:
+        grown = False
+        for layer, box in list(reached):
+            other = MET2 if layer == MET3 else MET3
+            joined = [(layer, found) for found in boxes[layer] if found.touches(box)]
+            joined += [(other, found) for via in vias if box.contains(via) for found in boxes[other] if found.contains(via)]
+            for item in joined:
+                if item not in reached:
+                    reached.add(item)
+                    grown = True
+    return reached
+
+
+def length(boxes):
+    return sum(max(box.width(), box.height()) for _, box in boxes)
+
+
+@pytest.mark.parametrize("name, count", [("vcdl16", 16), ("vcdl15", 15)])
+def test_detector_routes_have_equal_lengths(built, name, count):
+    layout, top = read(built / f"{name}.gds", name)
+    nets = ("PD0", f"PD{count}")
+    routes = {net: route(layout, top, net) for net in nets}
+    lengths = {net: length(boxes) for net, boxes in routes.items()}
+    pins = {shape.text.string: shape.text.trans.disp for shape in top.shapes(layout.layer(*MET3_LABEL)).each()
+            if shape.is_text() and shape.text.string in nets}
+    print(f"{name}: " + ", ".join(f"{net} {len(routes[net])} wires, {value / 1000:.2f} um" for net, value in lengths.items()))
+    print(f"{name}: pins " + ", ".join(f"{net} at ({pin.x / 1000:.2f}, {pin.y / 1000:.2f}) um" for net, pin in pins.items()))
+
+    # Both routes end on met3 at the left edge, next to each other, and share no wire
+    first, second = lengths.values()
+    assert abs(first - second) <= 1000
+    assert all(len(boxes) == 4 for boxes in routes.values())
+    edge = top.bbox().left
+    assert all(min(box.left for _, box in boxes) == edge for boxes in routes.values())
+    assert pins[nets[0]].x == pins[nets[1]].x < edge + 1000
+    assert 0 < pins[nets[1]].y - pins[nets[0]].y <= 3000
+    assert not routes[nets[0]] & routes[nets[1]]
+
+
+@pytest.mark.parametrize("name", ["vcdl16", "vcdl15"])
+def test_turn_climbs_between_the_rows_only(built, name):
+    layout, top = read(built / f"{name}.gds", name)
+    right = max(box.right for box in (instance.bbox() for instance in top.each_inst() if instance.cell.name == "dcell"))
+    turns = [shape.bbox() for shape in top.shapes(layout.layer(*MET3)).each()
+             if shape.bbox().left < right < shape.bbox().right + 460 and shape.bbox().height() > shape.bbox().width()]
+    height = layout.cell("dcell").bbox().height() - 260
+    print(f"{name}: turn wire {', '.join(f'{box.height() / 1000:.2f} um' for box in turns)} long, "
+          f"delay cell {height / 1000:.2f} um tall")
+    assert len(turns) == 1
+    assert turns[0].height() < height
 
 
 def test_sizes_follow_the_parameter_file(tmp_path):
@@ -147,3 +247,19 @@ def test_missing_parameter_file_fails(tmp_path):
     result = cli("vcdl16", "--params", str(tmp_path / "absent.yaml"), "--out", str(tmp_path))
     assert result.returncode != 0
     assert "not found" in result.stderr
+
+
+def test_net_capacitance_sums_every_piece_of_a_net():
+    text = "\n".join([
+        "* pieces of D8 as Magic names them",
+        "C0 D8__a_1_2t0 VSS__label1xt3 1.5f",
+        "Cw1 D8__a_1_2t1 VSS 2e-15",
+        "C2 D8__a_1_2t0 D8__a_1_2t1 9f",
+        "C3 PD0__label2xn0 D8 250a",
+        "R0 D8__a_1_2t0 D8__a_1_2t1 12.5",
+    ])
+    found = parasitics.capacitances(text)
+    print(f"D8: {dict(found['d8'])}")
+    assert found["d8"]["vss"] == pytest.approx(3.5)
+    assert found["d8"]["pd0"] == found["pd0"]["d8"] == pytest.approx(0.25)
+    assert "d8" not in found["d8"]

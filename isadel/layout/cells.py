@@ -1,4 +1,4 @@
-"""Delay cell, tap buffer and bias"""
+"""Delay cell, tap loads, bias and rings"""
 
 from collections import defaultdict
 from dataclasses import dataclass
@@ -6,12 +6,24 @@ from dataclasses import dataclass
 import numpy as np
 
 from . import export, primitives, tech, templates
+from .primitives import Drawn
 from .tech import PITCH
 
 # Control groups on met2 over each row, counted from the rail; the track next to a rail is too
 # close to it for a gate via, so each group starts one track in
 CONTROLS_N = ["shield", "VCN", "shield", "VBN", "shield"]
 CONTROLS_P = ["shield", "VCP", "shield", "VBP", "shield"]
+
+# Outputs of each load on a tap
+TAP_OUTPUTS = {"tapbuf": ("Y", "P"), "tapbuf_phase": ("Y",), "tapload": ()}
+
+# Rings around a block, in nm from the edge of its placed cells; ring cells sit on the placement grid
+GUARD_OUTER = 3 * PITCH
+GUARD_WIDTH = 500
+WELL_OUTER = 6 * PITCH
+WELL_TAP = 620
+WELL_INSET = 380
+EDGE = WELL_OUTER + WELL_INSET
 
 
 class Kit:
@@ -338,13 +350,13 @@ def buffer_columns(kit, params):
     return sum(max(drawn_n.width, drawn_p.width) for drawn_n, drawn_p in pairs) // PITCH + 1
 
 
-def tapbuf(kit, params, columns, input_column):
-    """Split buffer: X drives the phase output Y and the detector output P.
+def tapbuf(kit, params, columns, input_column, name="tapbuf", cellname=None):
+    """Load on a tap, of the delay cell's width: the split buffer, the phase buffer or the dummy input.
 
     Each inverter's NMOS and PMOS share columns. The input arrives from the delay cell over the
     first gate column and lands on the PMOS gate pin.
     """
-    builder = Builder(kit, "tapbuf")
+    builder = Builder(kit, cellname or name)
     rows = buffer_rows(kit, params)
     n_rows, p_rows = rows.n // PITCH, rows.p // PITCH
     outputs, inner = n_rows, n_rows + 1
@@ -352,12 +364,13 @@ def tapbuf(kit, params, columns, input_column):
     height = (n_rows + 2 + p_rows) * PITCH
     top = height // PITCH - 1
     width = columns * PITCH
+    stages = [("A", "X")] + [("X", output) for output in TAP_OUTPUTS[name]]
 
     # Place the inverters from the input column on
     users = defaultdict(list)
     risers = {}
     column = input_column
-    for (drawn_n, drawn_p), (gate, drain) in zip(buffer_pairs(kit, params, rows), (("A", "X"), ("X", "Y"), ("X", "P"))):
+    for (drawn_n, drawn_p), (gate, drain) in zip(buffer_pairs(kit, params, rows), stages):
         placed_n = builder.place(drawn_n, column * PITCH, 0, "R0")
         placed_p = builder.place(drawn_p, column * PITCH, height, "MX")
         builder.column_wire(column, n_pin, p_pin)
@@ -366,34 +379,43 @@ def tapbuf(kit, params, columns, input_column):
             users[gate].append(column)
         else:
             builder.via1(column, p_pin)
-        track = inner if drain == "X" else outputs
-        for instance in (placed_n, placed_p):
-            for pin in pins_named(instance, "D"):
-                users[drain].append(builder.drop(pin, track))
+        if name == "tapload":
+            # Tie each drain to its own rail, so the dummy input draws no current
+            for pin in pins_named(placed_n, "D"):
+                builder.column_wire(templates.pin_point(pin)[0], 0, n_pin)
+            for pin in pins_named(placed_p, "D"):
+                builder.column_wire(templates.pin_point(pin)[0], p_pin, top)
+        else:
+            track = inner if drain == "X" else outputs
+            for instance in (placed_n, placed_p):
+                for pin in pins_named(instance, "D"):
+                    users[drain].append(builder.drop(pin, track))
         if drain != "X":
             risers[drain] = min(templates.pin_point(pin)[0] for pin in pins_named(placed_n, "D"))
         column += max(drawn_n.width, drawn_p.width) // PITCH
     if column + 1 > columns:
-        raise ValueError(f"tapbuf needs {column + 1} columns from input column {input_column} but the delay cell gives {columns}")
+        raise ValueError(f"{name} needs {column + 1} columns from input column {input_column} but the delay cell gives {columns}")
 
     # X on the inner track, the outputs down to the bottom edge and the input up to the top edge
-    builder.segment(inner, min(users["X"]), max(users["X"]))
-    for name in ("Y", "P"):
-        builder.segment(outputs, min(users[name]), max(users[name]))
-        builder.riser(risers[name], outputs, 0, vias=(True, False))
+    if users["X"]:
+        builder.segment(inner, min(users["X"]), max(users["X"]))
+    for output in TAP_OUTPUTS[name]:
+        builder.segment(outputs, min(users[output]), max(users[output]))
+        builder.riser(risers[output], outputs, 0, vias=(True, False))
     builder.riser(input_column, p_pin, top, vias=(True, False))
 
     # Rails, wells and labels
     rails(builder, width, height, nwell_low(height, rows, widest(params["buffer"].values(), "pfet")))
     builder.label("met3", "A", tech.column(input_column), height - 200)
-    builder.label("met3", "Y", tech.column(risers["Y"]), 200)
-    builder.label("met3", "P", tech.column(risers["P"]), 200)
+    for output in TAP_OUTPUTS[name]:
+        builder.label("met3", output, tech.column(risers[output]), 200)
     builder.label("met1", "VDD", 100, height - 200)
     builder.label("met1", "VSS", 100, 200)
 
     builder.width, builder.height = width, height
     builder.input_column = input_column
-    builder.phase_column, builder.detector_column = risers["Y"], risers["P"]
+    builder.phase_column = risers.get("Y")
+    builder.detector_column = risers.get("P")
     return builder
 
 
@@ -451,3 +473,25 @@ def vbias(kit, params, rows):
     builder.width, builder.height = width, height
     builder.tracks = tracks
     return builder
+
+
+def guard_ring(builder, box):
+    """Closed p+ tap ring tied to VSS around the box"""
+    x0, y0, x1, y1 = box
+    ring = builder.kit.canvas.cached(f"guard_ring_{builder.design.name}", lambda name: _ring(
+        builder.kit.canvas, name, "p", x1 - x0 + 2 * GUARD_OUTER, y1 - y0 + 2 * GUARD_OUTER, GUARD_WIDTH, 0))
+    builder.place(ring, x0 - GUARD_OUTER, y0 - GUARD_OUTER)
+
+
+def well_ring(builder, box):
+    """Closed n-well ring with its n-tap, tied to VDD, outside the guard ring"""
+    x0, y0, x1, y1 = box
+    ring = builder.kit.canvas.cached(f"well_ring_{builder.design.name}", lambda name: _ring(
+        builder.kit.canvas, name, "n", x1 - x0 + 2 * WELL_OUTER, y1 - y0 + 2 * WELL_OUTER, WELL_TAP, WELL_INSET))
+    builder.place(ring, x0 - WELL_OUTER, y0 - WELL_OUTER)
+
+
+def _ring(canvas, name, kind, width, height, band, well):
+    cell = canvas.layout.create_cell(name)
+    canvas.tap_ring(cell, kind, (0, 0, width, height), band, well)
+    return Drawn(cell, width, height)

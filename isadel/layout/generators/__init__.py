@@ -1,0 +1,1 @@
+"""Generators of the drawn cells, one module each"""

@@ -2,7 +2,7 @@
 
 Each line is a chain of current-starved delay cells with a dummy cell at each end. vcdl16 has 16 active cells for DLL-1 and vcdl15 has 15 for DLL-2. A cell is two current-starved inverters in series, so it does not invert. In each inverter the input pair switches, a starving NMOS (gate VCN) and a starving PMOS (gate VCP) set the current, and a constant device beside each starving device keeps the cell running when its control is below threshold. The constant devices are biased from the IBIAS diode of the line's own bias cell (vbias), so the slow end of the range follows C·V and not the process. The input dummy gives the first active cell a realistic edge, and the output dummy loads the last active cell like the others.
 
-Tap 0 (the output of the input dummy) and every active tap carry the same tap buffer. Its phase output drives TAPk, and its detector output is brought out at tap 0 and tap N only (PD0 and PDN), so a load on the phase outputs hardly moves the edges that the phase detector compares (see `doc/dllcore.md`).
+Tap 0 (the output of the input dummy) and every active tap carry the same input load. Tap 0 and tap N carry the split buffer `tapbuf`, whose phase output drives TAPk and whose detector output drives PD0 or PDN, so a load on a phase output hardly moves the edges that the phase detector compares (see `doc/dllcore.md`). On vcdl16 taps 1 to 15 carry `tapbuf_phase`, the same buffer without the detector inverter. On vcdl15 nothing outside the block reads taps 1 to 14, so they carry `tapload`, the first inverter of the buffer with its drains on the rails, which draws no current and loads the tap like a buffer input. Its devices stay in the linear region once on, so near the threshold it loads the tap about 8 % more than a buffer input does (`tests/test_tapbuf_load.py`). The tap nodes keep the names D0 to DN+1 and the inner node of each cell is M, so a testbench can time the line's own taps (for example `v(x16.d5)`).
 
 ## Ports
 
@@ -12,7 +12,8 @@ Tap 0 (the output of the input dummy) and every active tap carry the same tap bu
 | VCP, VCN | input | controls of the starving PMOS and NMOS, 0.25 V to VDD − 0.25 V |
 | IBIAS | input | 1 uA sunk into the line's bias diode |
 | VDD, VSS | supply | 1.2 V ±5 %, VSS is the substrate |
-| TAP0 .. TAPN | output | phase outputs of tap 0 and of every active tap |
+| TAP0 .. TAP16 | output | vcdl16 only: phase outputs of tap 0 and of every active tap |
+| TAP0, TAP15 | output | vcdl15 only: phase outputs of tap 0 and tap 15 |
 | PD0, PDN | output | detector outputs of tap 0 and tap N (N = 16 or 15) |
 
 ## Sizes
@@ -21,7 +22,27 @@ The sizes are in `params/vcdl.yaml`, which both `isadel netlist` and `isadel lay
 
 ## Layout
 
-The cell has its long-channel starving and constant devices in rows of their own next to the rails, and the input pairs in a middle band, with the data nets on met3 over a single track. VCN and VBN (the IBIAS net) run over the NMOS rows and VCP and VBP over the PMOS rows, on met2 between VSS shields. The tap buffers are mirrored above the cells and share their VDD rail. Each line sits inside a closed p+ guard ring tied to VSS and an n-well ring tied to VDD. `python -m isadel.checks.guardring` fails a layout in which any delay cell is not enclosed by a closed p+ tap ring that is connected to VSS and lies within 10 um of the cells on every side, because extraction cannot see a missing ring.
+The cell has its long-channel starving and constant devices in rows of their own next to the rails, and the input pairs in a middle band, with the data nets on met3 over a single track. VCN and VBN (the IBIAS net) run over the NMOS rows and VCP and VBP over the PMOS rows, on met2 between VSS shields. Each tap load is as wide as the cell and shares the cell's VDD rail.
+
+Each line is folded into two rows that share the VSS rail in the middle, so that tap 0 and tap N end at the left end, where the phase detector will sit. The bottom row holds Xc0 onwards from left to right with its tap loads below it. The top row is the same arrangement turned by 180 degrees and holds the rest of the chain from right to left, with its tap loads above it. Both rows end at the same x on the right, where the turn wire climbs on met3 from the data track of the last bottom cell to that of the first top cell. vcdl16 has nine cells in each row, so the buffers of tap 0 and tap 16 sit in neighbouring slots. vcdl15 has eight cells in the bottom row and nine in the top row, which reaches one slot further left, so tap 0 and tap 15 share the first slot. Its two split buffers are drawn mirrored about their inputs, which brings their detector outputs within 1 um of each other in x. The bias cell sits left of Xc0.
+
+The phase outputs leave on met3 over the rings, at the bottom edge for the bottom row and at the top edge for the top row. The detector outputs run past the outer rail, along met2 to one column left of the cells, and on met3 up or down that column to two neighbouring met3 pins at the left edge. The pin heights are chosen so that both routes have the same length. The input IN arrives on met2 under that column. The controls and shields of both rows run out to the left edge, where the bottom row's carry the pins, so that each detector route crosses the same kind of wires. Right of the turn, met3 straps join the controls of the two rows, with a VSS strap on the shields next to the turn wire.
+
+Each line sits inside a closed p+ guard ring tied to VSS and an n-well ring tied to VDD. The VDD rails join the n-well ring on the right only, so no VDD wire crosses the detector routes. `python -m isadel.checks.guardring` fails a layout in which any delay cell is not enclosed by a closed p+ tap ring that is connected to VSS and lies within 10 um of the cells on every side, because extraction cannot see a missing ring.
+
+The figures below were made at the parameter files of this release. The sizes will change, and every figure changes with them. The sizes and route lengths are printed by `isadel layout vcdl16 vcdl15`. DRC, LVS and the wiring capacitance come from `signoff run signoff/dllcore.toml --only drawn`, which passed DRC, LVS and extraction on both lines. The net capacitances come from `python -m isadel.layout.parasitics build/extracted/vcdl16.spice D4 D8 PD0 PD16` (and the same for vcdl15) after `signoff extract signoff/dllcore.toml vcdl16 vcdl15`, and are the sums of Magic's RC-extracted capacitors on every piece of each net, device junctions and gates not included.
+
+| Figure | vcdl16 | vcdl15 |
+|---|---|---|
+| Size including the rings | 223.40 x 54.12 um | 219.26 x 54.12 um |
+| Area reported by signoff | 12,102 um² | 11,877 um² |
+| Wiring capacitance (`wiring_fF`) | 1,958 fF | 1,844 fF |
+| Turn wire | 17.02 um | 17.02 um |
+| Turn net against an ordinary tap net | D8 8.34 fF, D4 5.79 fF | D7 8.30 fF, D4 5.76 fF |
+| Detector routes | PD0 and PD16 54.89 um each | PD0 and PD15 62.25 um each |
+| Detector nets | PD0 8.21 fF, PD16 7.79 fF | PD0 8.94 fF, PD15 9.14 fF |
+
+Note that equal lengths do not give equal capacitance. The remaining difference comes from the wires that only one route crosses (its own phase output riser, the input, the controls near the pins) and from the VDD structures near each route. With a minimum-size detector inverter, whose output moved by 263 ps per 10 fF in `tests/test_tapbuf_load.py`, 0.42 fF is worth about 11 ps of static phase error, so the detector stage must be sized with this difference in mind. The turn adds about 2.5 fF to one tap net, which slows the cell that drives it, so the DNL budget must hold this systematic step as well.
 
 ## Characterisation
 
