@@ -24,7 +24,7 @@ The sizes are in `params/vcdl.yaml`, which both `isadel netlist` and `isadel lay
 
 The cell has its long-channel starving and constant devices in rows of their own next to the rails, and the input pairs in a middle band, with the data nets on met3 over a single track. VCN and VBN (the IBIAS net) run over the NMOS rows and VCP and VBP over the PMOS rows, on met2 between VSS shields. Each tap load is as wide as the cell and shares the cell's VDD rail.
 
-Each line is folded into two rows that share the VSS rail in the middle, so that tap 0 and tap N end at the left end, where the phase detector will sit. The bottom row holds Xc0 onwards from left to right with its tap loads below it. The top row is the same arrangement turned by 180 degrees and holds the rest of the chain from right to left, with its tap loads above it. Both rows end at the same x on the right, where the turn wire climbs on met3 from the data track of the last bottom cell to that of the first top cell. vcdl16 has nine cells in each row, so the buffers of tap 0 and tap 16 sit in neighbouring slots. vcdl15 has eight cells in the bottom row and nine in the top row, which reaches one slot further left, so tap 0 and tap 15 share the first slot. Its two split buffers are drawn mirrored about their inputs, which brings their detector outputs within 1 um of each other in x. The bias cell sits left of Xc0.
+Each line is folded into two rows that share the VSS rail in the middle, so that tap 0 and tap N end at the left end, where the phase detector will sit. The bottom row holds Xc0 onwards from left to right with its tap loads below it. The top row is the same arrangement turned by 180 degrees and holds the rest of the chain from right to left, with its tap loads above it. Both rows end at the same x on the right, where the turn wire climbs on met3 from the data track of the last bottom cell to that of the first top cell. vcdl16 has nine cells in each row, so the buffers of tap 0 and tap 16 sit in neighbouring slots. vcdl15 has eight cells in the bottom row and nine in the top row, which reaches one slot further left, so tap 0 and tap 15 share the first slot. Its two split buffers are drawn mirrored about their inputs, which brings their detector outputs within 1.4 um of each other in x (3.2 um on vcdl16, whose buffers face each other unmirrored). The bias cell sits left of Xc0.
 
 The phase outputs leave on met3 over the rings, at the bottom edge for the bottom row and at the top edge for the top row. The detector outputs run past the outer rail, along met2 to one column left of the cells, and on met3 up or down that column to two neighbouring met3 pins at the left edge. The pin heights are chosen so that both routes have the same length. The input IN arrives on met2 under that column. The controls and shields of both rows run out to the left edge, where the bottom row's carry the pins, so that each detector route crosses the same kind of wires. Right of the turn, met3 straps join the controls of the two rows, with a VSS strap on the shields next to the turn wire.
 
