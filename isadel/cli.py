@@ -24,6 +24,11 @@ def run_size_vcdl(args):
     return vcdl.main(args)
 
 
+def run_predict(args):
+    from . import predict
+    return predict.main(args)
+
+
 def run_lut(args):
     from . import lut
     return lut.main(args)
@@ -87,6 +92,20 @@ def parser():
     bench = sub.add_parser("bench", help="run the benches over a grid and compare with predictions")
     bench.add_argument("rest", nargs=argparse.REMAINDER)
     bench.set_defaults(func=not_built("bench", "benches run through signoff until then"))
+
+    predict = sub.add_parser("predict", help="compare the line predictions with ngspice and the extracted lines")
+    predict.add_argument("--cells", type=int, nargs="+", default=[16, 15])
+    predict.add_argument("--schematic-only", action="store_true", help="leave out the figures of signoff run")
+    predict.add_argument("--reports", default="reports", help="folder of the sizing and probe reports")
+    predict.add_argument("--netlists", default="netlists")
+    predict.add_argument("--lut", default="build/lut")
+    predict.add_argument("--spec", default="signoff/dllcore.limits.toml")
+    predict.add_argument("--signoff", default="build/signoff/dllcore", help="output folder of signoff run")
+    predict.add_argument("--pending", default="signoff/pending")
+    predict.add_argument("--work", default="build/predict", help="folder for the schematic runs")
+    predict.add_argument("--jobs", type=int, default=2, help="ngspice runs at once, one thread each")
+    predict.add_argument("--out", default="reports", help="folder for predict_vcdlN.md")
+    predict.set_defaults(func=run_predict)
 
     views = sub.add_parser("views", help="symbol, LEF, Verilog-A model and datasheet")
     views.add_argument("rest", nargs=argparse.REMAINDER)

@@ -56,8 +56,8 @@ def drawn_junctions(entry):
 
 
 def test_starve_n_junctions():
-    entry = SIZES["cell"]["starve_n"]
-    assert (entry["w"], entry["l"], entry["nf"]) == (2.0, 0.5, 2)
+    # A fixed device, so that the hand figures below hold whatever the sizing chooses
+    entry = dict(SIZES["cell"]["starve_n"], w=2.0, l=0.5, nf=2)
 
     # Finger pitch 0.92 um from (0.5 + 0.17 + 2 x 0.055) um on the 0.46 um grid. The drain is the
     # inner island, 0.92 - 0.5 = 0.42 um wide; the sources are the end islands,

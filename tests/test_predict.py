@@ -1,0 +1,258 @@
+"""Prediction check"""
+
+import json
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from isadel import predict
+from isadel.size.model import Corner
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "predict"
+CORNERS = [Corner("tt", "tt", 1.2, 27), Corner("ff_cold", "ff", 1.26, -40)]
+
+
+def line_of(report=None):
+    netlist = CASES / "vcdl16.spice"
+    return predict.Line(16, report or predict.load_report(CASES / "report_vcdl16.json", CORNERS), netlist, netlist)
+
+
+def meas_output(rise, fall, extra=()):
+    """ngspice output of one point, as the decks print it"""
+    lines = ["isadel-point lock"]
+    lines += [f"r{tap}                  =  {value:.6e}" for tap, value in enumerate(rise)]
+    lines += [f"f{tap}                  =  {value:.6e}" for tap, value in enumerate(fall)]
+    return "\n".join([*lines, *extra, predict.DONE])
+
+
+# Limit of 20 %
+@pytest.mark.parametrize("simulated, miss", [(120.01, True), (79.99, True), (119.99, False), (80.01, False),
+                                             (120.0, False), (80.0, False)])
+def test_limit_both_directions(simulated, miss):
+    print(f"predicted 100, simulated {simulated}: miss expected {miss}")
+    assert predict.compare("x:tt:q:schematic", 100.0, simulated).miss is miss
+
+
+def test_limit_on_negative_error_text():
+    one = predict.compare("vcdl16:tt:slow_end:schematic", 980.0, 456.0, "ps")
+    print(one.row())
+    assert one.row() == "isadel:predict:vcdl16:tt:slow_end:schematic   predicted 980 ps, simulated 456 ps (-53.5 %)"
+
+
+@pytest.mark.parametrize("predicted, simulated", [(0.0, 1.0), (1.0, math.nan), (math.inf, 1.0), (1.0, None)])
+def test_compare_refuses_non_numbers(predicted, simulated):
+    print(f"compare {predicted!r} with {simulated!r}")
+    with pytest.raises(predict.InputError):
+        predict.compare("x:tt:q:schematic", predicted, simulated)
+
+
+# Pending rows
+def test_pending_rows_read_only_own_prefix():
+    rows = predict.pending_rows(CASES / "pending")
+    print("rows:", rows)
+    assert set(rows) == {"vcdl16:tt:slow_end:schematic", "vcdl16:*:fast_end:extracted"}
+
+
+def test_unlisted_miss_fails():
+    rows = {"vcdl16:tt:slow_end:schematic": ""}
+    found = [predict.compare("vcdl16:tt:slow_end:schematic", 980, 456),
+             predict.compare("vcdl16:tt:fast_end:schematic", 145, 300)]
+    misses, unlisted, stale, _ = predict.judge(found, rows, [one.item for one in found])
+    print("unlisted:", [one.item for one in unlisted])
+    assert [one.item for one in misses] == ["vcdl16:tt:slow_end:schematic", "vcdl16:tt:fast_end:schematic"]
+    assert [one.item for one in unlisted] == ["vcdl16:tt:fast_end:schematic"]
+    assert stale == []
+
+
+def test_listed_row_without_miss_fails():
+    rows = predict.pending_rows(CASES / "pending")
+    found = [predict.compare("vcdl16:tt:slow_end:schematic", 980, 456),
+             predict.compare("vcdl16:ff_cold:fast_end:extracted", 145, 150)]
+    _, unlisted, stale, unjudged = predict.judge(found, rows, [one.item for one in found])
+    print("stale:", stale)
+    assert unlisted == [] and stale == ["vcdl16:*:fast_end:extracted"] and unjudged == []
+
+
+def test_row_of_part_not_run_is_not_judged():
+    rows = predict.pending_rows(CASES / "pending")
+    found = [predict.compare("vcdl16:tt:slow_end:schematic", 980, 456)]
+    _, unlisted, stale, unjudged = predict.judge(found, rows, [one.item for one in found])
+    print("not judged:", unjudged)
+    assert unlisted == [] and stale == [] and unjudged == ["vcdl16:*:fast_end:extracted"]
+
+
+def test_missing_pending_file_fails(tmp_path):
+    print("reading a pending file that does not exist")
+    with pytest.raises(predict.InputError):
+        predict.pending_rows(tmp_path / "pending")
+
+
+# Sizing report
+def test_report_loads():
+    report = predict.load_report(CASES / "report_vcdl16.json", CORNERS)
+    print("corners:", list(report["corners"]))
+    assert report["corners"]["ff_cold"]["gm_us.const_p"] == 126.0
+    assert report["sigma"] == {"rise": 0.020, "fall": 0.019}
+
+
+def test_report_missing_field_fails():
+    print("loading a report without gm_us.starve_p at ff_cold")
+    with pytest.raises(predict.InputError, match="corners.1.gm_us.starve_p"):
+        predict.load_report(CASES / "report_no_gm.json", CORNERS)
+
+
+def test_report_garbled_fails():
+    print("loading a cut-off report")
+    with pytest.raises(predict.InputError, match="not valid JSON"):
+        predict.load_report(CASES / "report_garbled.json", CORNERS)
+
+
+def test_report_missing_corner_fails():
+    print("loading a report against a corner that it lacks")
+    with pytest.raises(predict.InputError, match="ss_hot"):
+        predict.load_report(CASES / "report_vcdl16.json", [*CORNERS, Corner("ss_hot", "ss", 1.14, 85)])
+
+
+# Figures of signoff run
+def test_extracted_figures_read():
+    line = line_of()
+    predict.read_extracted(CASES / "signoff_ok", [line], CORNERS)
+    print("tt:", line.extracted["tt"])
+    assert line.extracted["tt"] == {"slow": 1010.5, "fast": 150.2, "ttlock": 640.1, "supply": 95.3}
+
+
+def test_extracted_figure_missing_fails():
+    print("reading a run log without idd16_ua_lk")
+    with pytest.raises(predict.InputError, match="idd16_ua_lk"):
+        predict.read_extracted(CASES / "signoff_missing", [line_of()], CORNERS)
+
+
+def test_extracted_figure_garbled_fails():
+    print("reading a run log with a garbled tau16_ps_c1")
+    with pytest.raises(predict.InputError, match="garbled"):
+        predict.read_extracted(CASES / "signoff_garbled", [line_of()], CORNERS)
+
+
+def test_extracted_without_report_fails(tmp_path):
+    print("reading a signoff folder without report.json")
+    with pytest.raises(predict.InputError, match="report.json"):
+        predict.read_extracted(tmp_path, [line_of()], CORNERS)
+
+
+# Simulator output
+def test_garbled_simulator_line_fails():
+    text = (CASES / "ngspice_garbled.out").read_text()
+    print("reading r0 to r2 from an output with '1.98-09'")
+    with pytest.raises(predict.InputError, match="garbled"):
+        predict.values(text, ["r0", "r1", "r2"], "ngspice_garbled.out")
+
+
+def test_value_printed_twice_with_two_values_fails():
+    print("reading a value printed twice")
+    with pytest.raises(predict.InputError, match="twice"):
+        predict.values("a = 1\na = 2\n", ["a"], "output")
+
+
+def test_missing_edge_fails():
+    rise = [1e-9 + 0.6e-9 * tap for tap in range(17)]
+    fall = [6e-9 + 0.6e-9 * tap for tap in range(17)]
+    text = meas_output(rise, fall).replace("f16 ", "x16 ")
+    point = predict.Point("lock", 0.6, 0.6, 30e-9)
+    print("reading a point without the falling edge at tap 16")
+    with pytest.raises(predict.InputError, match="f16"):
+        predict.point_figures(predict.blocks(text, "out")[(None, "lock")], point, 16, 1.2, "out")
+
+
+def test_point_figures_and_current_window():
+    rise = [1e-9 + 0.6e-9 * tap for tap in range(17)]
+    fall = [6e-9 + 0.7e-9 * tap for tap in range(17)]
+    point = predict.Point("lock", 0.6, 0.6, 22e-9, True)
+    window = (f"window = {rise[-1]:.6e}", "charge = -1.0e-12 from= 1e-8 to= 2e-8")
+    found = predict.point_figures(predict.blocks(meas_output(rise, fall, window), "out")[(None, "lock")],
+                                  point, 16, 1.2, "out")
+    print(f"rise {found['rise']:.3e}, fall {found['fall']:.3e}, supply {found['supply']:.3e}")
+    assert found["rise"] == pytest.approx(0.6e-9) and found["fall"] == pytest.approx(0.7e-9)
+    assert found["supply"] == pytest.approx(100e-6)
+
+    # A window that runs past the end of the run fails
+    short = predict.Point("lock", 0.6, 0.6, 18e-9, True)
+    with pytest.raises(predict.InputError, match="ends after the run"):
+        predict.point_figures(predict.blocks(meas_output(rise, fall, window), "out")[(None, "lock")],
+                              short, 16, 1.2, "out")
+
+
+# Monte Carlo probe report
+def test_probe_of_another_netlist_fails(tmp_path):
+    line = line_of()
+    probe = {"netlist_sha1": predict.digest(line.netlist), "samples": 30,
+             "sigma": {"rise": 0.02, "fall": 0.017}, "slow_end": {"relative_sigma": 0.0085}}
+    path = tmp_path / "probe_vcdl16.json"
+    path.write_text(json.dumps(probe))
+    predict.read_probe(path, line)
+    print("probe read:", line.montecarlo)
+    assert line.montecarlo["fall"] == 0.017
+
+    # A probe of an older netlist is refused
+    probe["netlist_sha1"] = "0" * 40
+    path.write_text(json.dumps(probe))
+    with pytest.raises(predict.InputError, match="another netlist"):
+        predict.read_probe(path, line)
+
+
+def test_probe_missing_sigma_fails(tmp_path):
+    line = line_of()
+    path = tmp_path / "probe_vcdl16.json"
+    path.write_text(json.dumps({"netlist_sha1": predict.digest(line.netlist), "samples": 30,
+                                "sigma": {"rise": 0.02}, "slow_end": {"relative_sigma": 0.0085}}))
+    print("reading a probe report without the falling sigma")
+    with pytest.raises(predict.InputError, match="sigma.fall"):
+        predict.read_probe(path, line)
+
+
+# Testbench wiring
+def test_ports_from_netlist_and_unknown_port(tmp_path):
+    netlist = tmp_path / "vcdl15.spice"
+    netlist.write_text(".subckt vcdl15 IN VCP VCN IBIAS VDD VSS TAP0 TAP15 PD0 PD15\n.ends vcdl15\n")
+    ports = predict.subckt_ports(netlist, "vcdl15")
+    nodes, loads = predict.wiring(ports, 15, 0.0)
+    print("nodes:", nodes, "loads:", loads)
+    assert nodes == ["in", "vcp", "vcn", "ibias", "vdd", "0", "tap0", "tap15", "pd0", "pd15"]
+    assert loads == ["Cpd0 pd0 0 2e-15", "Cpd15 pd15 0 2e-15"]
+    with pytest.raises(predict.InputError, match="VB"):
+        predict.wiring([*ports, "VB"], 15, 0.0)
+
+
+def test_table_says_extracted_not_run():
+    line = line_of()
+    line.comparisons = [predict.compare("vcdl16:tt:slow_end:schematic", 980, 456, "ps")]
+    text = predict.markdown(line, CORNERS, "isadel predict --schematic-only", False, line.comparisons)
+    print(text)
+    assert "extracted part was not run" in text and "| not run | not run |" in text
+    assert "isadel:predict:vcdl16:tt:slow_end:schematic" in text
+
+
+# One small ngspice run: the lone devices of the committed netlist at tt
+def test_lone_device_gm_runs(tmp_path):
+    netlist = ROOT / "netlists" / "vcdl16.spice"
+    lone = predict.lone_devices(netlist, 1.2, 0.5, 0.65, 0.6, 0.6)
+    deck = "\n".join(["* lone devices", f'.lib "{predict.kit.model_library("sky130A")}" tt', ".temp 27",
+                      "Vdd vdd 0 1.2", *lone["lines"], ".control", "op",
+                      *[f"let gm_{role} = {probe}" for role, probe in lone["probes"].items()],
+                      "print " + " ".join(f"gm_{role}" for role in lone["probes"]), f"echo {predict.DONE}",
+                      ".endc", ".end", ""])
+    print("running ngspice on the four lone devices")
+    output = predict.run(deck, tmp_path, "lone", timeout=120, init=predict.INIT, marker=predict.DONE)
+    found = predict.values(output, [f"gm_{role}" for role in predict.LONE], "lone")
+    print({name: f"{value * 1e6:.1f} uS" for name, value in found.items()})
+    assert all(10e-6 < value < 1e-3 for value in found.values())
+
+
+def test_command_line_help():
+    print("isadel predict --help")
+    done = subprocess.run([sys.executable, "-m", "isadel.cli", "predict", "--help"], cwd=ROOT,
+                          capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0 and "--schematic-only" in done.stdout
