@@ -74,13 +74,13 @@ let vcp16_lk = vcp16_lock
 let vcn15_lk = vcn15_lock
 let vcp15_lk = vcp15_lock
 
-* Set the run lengths. c1 lets the falling edge that leaves IN at 6 ns through 17 cells of
-* vcdl16 at its 1.8 T limit (1,125 ps), with 2 ns to spare, and c3 does the same for 588 ps
-* a cell. lk needs the first rising edge at the last tap and one period after it, at the
-* lock controls of tt at the slowest corner.
+* Set the run lengths from the falling edge that leaves IN at 6 ns and crosses 17 cells of
+* vcdl16. c1 lets it through at the 1.8 T limit (1,125 ps a cell) and c3 at 880 ps, so that a
+* fast end that misses its row still prints. The lk delay lies between the two ends, so 31 ns
+* holds the first rising edge at the last tap and one period after it up to 1,125 ps.
 let tstop_c1 = 27e-9
-let tstop_c3 = 16e-9
-let tstop_lk = 27e-9
+let tstop_c3 = 21e-9
+let tstop_lk = 31e-9
 
 * Read the current at the lock point only
 let current_c1 = 0
