@@ -46,16 +46,32 @@ Note that equal lengths do not give equal capacitance. The remaining difference 
 
 ## Characterisation
 
-The vcdl_delay bench runs both extracted lines (Magic RC extraction) at every corner, with IN driven at 100 MHz, 1 uA into each IBIAS and 2 fF on every output. It prints the mean cell delay (the mean of the tap-to-tap delays of the active cells, rising and falling edges averaged), the largest deviation of one tap-to-tap delay from that mean, without mismatch, and the line's supply current, IBIAS included. The control points are the slow end c1 (VCN = 0.25 V, VCP = VDD − 0.25 V), the middle c2 (both at VDD/2) and the fast end c3 (VCN = VDD − 0.25 V, VCP = 0.25 V). The figures below come from the CI run of commit 4b78aab (`bash .ci/run`, two cores), vcdl16 / vcdl15.
+The vcdl_delay testbench (`benches/vcdl_delay.sp`) runs both extracted lines (Magic RC extraction) at every corner. IN is driven at 100 MHz with 100 ps edges. Each line has its own supply source and its own 1 uA IBIAS source from that supply, so the current of each line is read alone with its bias included. Every phase output of vcdl16 (TAP0 to TAP16) carries 10 fF and every detector output (PD0 and PDN) carries 2 fF, about one PFD input. The phase outputs of vcdl15 are left open, because nothing in the core reads them.
 
-| Corner | Slow end c1 (ps) | Mid c2 (ps) | Fast end c3 (ps) | Deviation at c2 | Current at c2 (uA) |
+Delays are timed at the line's own tap nodes D0 to DN (the inputs of the tap buffers, probed as `v(x16.d5)`), not at the buffered outputs. The cell delay is the mean of the tap-to-tap delays over the active cells, averaged over the first rising and the first falling edge. The spread is the largest deviation of one tap-to-tap delay from that mean, relative to the mean, without mismatch. The supply current is averaged over the 10 ns period that starts when the first rising edge reaches tap N.
+
+| Point | VCN | VCP | Run | Figures | Rows |
 |---|---|---|---|---|---|
-| tt | 823 / 823 | 519 / 518 | 311 / 311 | 0.014 / 0.014 | 115 / 108 |
-| ss_cold | 874 / 873 | 842 / 842 | 452 / 451 | 0.017 / 0.019 | 97 / 92 |
-| ss_hot | 848 / 847 | 630 / 630 | 432 / 432 | 0.018 / 0.018 | 108 / 102 |
-| ff_cold | 894 / 894 | 451 / 451 | 219 / 219 | 0.012 / 0.012 | 121 / 115 |
-| ff_hot | 910 / 908 | 372 / 372 | 251 / 251 | 0.018 / 0.017 | 164 / 154 |
+| c1, slow end | 0.25 V | VDD − 0.25 V | 27 ns | tau16_ps_c1, tau15_ps_c1 | vcdlN_slow_end, vcdlN_below_2t, every corner |
+| c3, fast end | VDD − 0.25 V | 0.25 V | 21 ns | tau16_ps_c3, tau15_ps_c3 | vcdlN_fast_end, every corner |
+| lk, tt lock point | vcnN_lock | vcpN_lock | 31 ns | tauN_ps_lk, devN_lk, iddN_ua_lk | vcdlN_current at tt, vcdlN_spread (stretch) at every corner |
 
-The range rows hold at every corner: the fast end stays at or below 531 ps (worst 452 ps at ss_cold), and the slow end lies between 767 ps and the 1.8 T limit (823 to 910 ps). At tt, 625 ps and 666.7 ps lie between the slow end (823 ps) and the middle point (519 ps), so both lock points fall inside the control range with VCN below VDD/2. The supply current is five to eight times the 20 uA that the plan gives a line, which the sizing tool must address (finding N2 in `doc/design_review.rst`).
+The lock controls are read from `params/vcdl16.lock.spice` and `params/vcdl15.lock.spice`, which `isadel size vcdl` writes. The same voltages are applied at every corner, so lk is a lock point at tt only, and the current rows (79 uA for vcdl16 and 45 uA for vcdl15, the line budgets of the tt supply row) are held at tt alone. The run lengths let the first falling edge through 17 cells at 1,125 ps a cell (c1) and at 880 ps a cell (c3), so a fast end that misses its row still prints its figure. The lk delay lies between the two ends, and 31 ns holds the current window up to 1,125 ps a cell. A missing edge, or a window that would end after the run, leaves out every figure of that line at that point, and the rows that read them then fail as not measured.
+
+The solver options are those of the first release's deck (KLU, reltol = 1e-3, abstol = 1e-12, vntol = 1e-6 and a 30 ps maximum step). They were not changed, so the comparison against a 5 ps maximum step was not repeated for this deck.
+
+The figures below are extracted figures, vcdl16 / vcdl15. They come from `signoff sim signoff/dllcore.toml vcdl_delay --corner CORNER`, one corner at a time on one core (`taskset -c 0` or `-c 1`), on a clean clone of commit a337727 with its netlists and layouts built from that commit.
+
+| Corner | c1 (ps) | c3 (ps) | lk (ps) | Spread at lk | Current at lk (uA) |
+|---|---|---|---|---|---|
+| tt | 818 / 845 | 485 / 504 | 634 / 659 | 0.056 / 0.054 | 100.8 / 63.1 |
+| ss_cold | 1041 / 1077 | 669 / 696 | 986 / 1020 | 0.064 / 0.066 | 89.0 / 54.4 |
+| ss_hot | 990 / 1025 | 665 / 693 | 831 / 863 | 0.054 / 0.054 | 95.7 / 60.0 |
+| ff_cold | 693 / 716 | 344 / 357 | 493 / 513 | 0.057 / 0.058 | 105.1 / 65.6 |
+| ff_hot | 721 / 743 | 409 / 424 | 469 / 489 | 0.058 / 0.057 | 127.5 / 80.3 |
+
+At tt the lock controls give 634.4 ps and 659.4 ps, within 1.5 % of 625.0 ps and 666.7 ps. The slow-end and below-2T rows hold at tt, ss_cold and ss_hot, and the fast-end rows at tt, ff_cold and ff_hot. The range rows are missed at the other extreme corners: the fast end is 665 to 696 ps at ss_cold and ss_hot against 531 ps, and the slow end is 693 to 743 ps at ff_cold and ff_hot against 767 ps.
+
+The supply current at tt is 100.8 uA for vcdl16 and 63.1 uA for vcdl15 against 79 uA and 45 uA. The sizing reports of the same commit predict 97.8 uA and 61.8 uA (`reports/size_vcdl16.md` and `reports/size_vcdl15.md`), so the prediction holds within 3 % and the excess lies in the sizes, not in the bench. Both current rows stand in `signoff/pending`. The spread at lk is 0.054 to 0.066 at every corner, against 0.02 for the stretch rows.
 
 A long transient is slow on the extracted line. `benches/vcdl_long.sp` runs vcdl16 for 1 us at tt with VCN = 0.566 V and VCP = 0.634 V. The same transient in a scratch deck, run with ngspice on one thread on the netlist of `signoff extract signoff/dllcore.toml vcdl16` at commit 4b78aab, gave a cell delay of 571.5 ps and a supply current of 110.6 uA and took 57 min 42 s. You can repeat it with `signoff sim signoff/dllcore.toml vcdl_long --corner tt`.
