@@ -30,6 +30,7 @@ FALL_AT = 6.05e-9
 IBIAS = "1u"
 DONE = "isadel-predict-done"
 PREFIX = "isadel:predict:"
+WIRING_NETS = ("inner", "tap", "buffer", "phase", "detector")
 
 # Devices of the first inverter of a cell, by role
 LONE = {"starve_n": "XSN1", "starve_p": "XSP1", "const_n": "XCN1", "const_p": "XCP1"}
@@ -207,28 +208,91 @@ def load_report(path, corners):
     missing = [corner.name for corner in corners if corner.name not in report["corners"]]
     if missing:
         raise InputError(f"{path}: no row for corner {', '.join(missing)}")
+    report["wiring"] = wiring_of(data, path)
     return report
 
 
-# Line decks
-def subckt_ports(netlist, name):
-    text = Path(netlist).read_text()
-    match = re.search(rf"(?im)^\.subckt\s+{re.escape(name)}\s+(.*(?:\n\+.*)*)", text)
-    if not match:
+def wiring_of(data, path):
+    """Wiring of each net in fF, as the model adds it"""
+    found = pick(data, "wiring_ff", path)
+    if not isinstance(found, dict):
+        raise InputError(f"{path}: field wiring_ff is {found!r}, not a table of nets")
+    unknown = sorted(set(found) - set(WIRING_NETS))
+    if unknown:
+        raise InputError(f"{path}: wiring_ff has net {', '.join(unknown)}, which the testbench cannot place")
+    wiring = {net: figure(data, f"wiring_ff.{net}", path) for net in WIRING_NETS}
+    negative = [net for net, value in wiring.items() if value < 0]
+    if negative:
+        raise InputError(f"{path}: wiring_ff.{negative[0]} is negative")
+    return wiring
+
+
+# Line netlist
+def subcircuits(netlist):
+    """{name: (ports, device lines as words)} of every subcircuit, names in lower case"""
+    text = re.sub(r"\n\+", " ", Path(netlist).read_text())
+    found, name = {}, None
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            name = words[1].lower()
+            found[name] = (words[2:], [])
+        elif head == ".ends":
+            name = None
+        elif name is not None:
+            found[name][1].append(words)
+    return found
+
+
+def connections(words):
+    """Nodes and model of one element line"""
+    kind = words[0][0].upper()
+    if kind == "X":
+        plain = [word for word in words[1:] if "=" not in word]
+        return [node.lower() for node in plain[:-1]], plain[-1].lower()
+    if kind == "M":
+        return [node.lower() for node in words[1:5]], words[5].lower()
+    return [node.lower() for node in words[1:3]], None
+
+
+@dataclass
+class Structure:
+    ports: list
+    cells: dict = field(default_factory=dict)
+    buffers: dict = field(default_factory=dict)
+    inner: dict = field(default_factory=dict)
+    bodies: dict = field(default_factory=dict)
+
+
+def structure(netlist, cells):
+    """Cells (Xc<i>) and tap buffers (Xb<k>) of the line subcircuit with their nodes, and the inner nodes
+    of the subcircuits that they instantiate"""
+    found = subcircuits(netlist)
+    name = f"vcdl{cells}"
+    if name not in found:
         raise InputError(f"{netlist} has no subcircuit {name}")
-    return match.group(1).replace("\n+", " ").split()
+    ports, body = found[name]
+    result = Structure(ports)
+    for words in body:
+        nodes, model_name = connections(words)
+        match = re.fullmatch(r"x([cb])(\d+)", words[0].lower())
+        if match and model_name:
+            group = result.cells if match.group(1) == "c" else result.buffers
+            group[int(match.group(2))] = (model_name, nodes)
+    for model_name, _ in [*result.cells.values(), *result.buffers.values()]:
+        if model_name not in found:
+            raise InputError(f"{netlist}: {model_name} is instantiated in {name} but not defined")
+        sub_ports, sub_body = found[model_name]
+        nodes = {node for words in sub_body for node in connections(words)[0]}
+        result.inner[model_name] = nodes - {port.lower() for port in sub_ports}
+        result.bodies[model_name] = sub_body
+    return result
 
 
-def device_lines(netlist):
-    """Device lines of the delay cell subcircuit, by instance name"""
-    text = Path(netlist).read_text()
-    match = re.search(r"(?ims)^\.subckt\s+dcell\b.*?$(.*?)^\.ends", text)
-    if not match:
-        raise InputError(f"{netlist} has no subcircuit dcell")
-    return {line.split()[0].upper(): line for line in match.group(1).splitlines() if line.strip()}
-
-
-def wiring(ports, cells, phase_load):
+def port_nodes(ports, cells, phase_load):
     """Instance nodes for the line's ports, and the loads that the testbench puts on them"""
     nodes, loads = [], []
     for port in ports:
@@ -247,6 +311,53 @@ def wiring(ports, cells, phase_load):
         else:
             raise InputError(f"port {port} of vcdl{cells} has no place in the testbench")
     return nodes, loads
+
+
+def farads(femto):
+    return f"{femto * 1e-15:.6g}"
+
+
+def wire_loads(layout, cells, wiring):
+    """The report's wiring as capacitors on the line's nets: the inner node M of every cell, every cell
+    output D<k>, the inner node X of every tap buffer, and the TAP and PD outputs"""
+    name = f"vcdl{cells}"
+    if sorted(layout.cells) != list(range(cells + 2)):
+        raise InputError(f"{name} has cells {sorted(layout.cells)}, not Xc0 to Xc{cells + 1}")
+    if not layout.buffers:
+        raise InputError(f"{name} has no tap buffer Xb<k>")
+    loads = []
+    for index, (model_name, nodes) in sorted(layout.cells.items()):
+        if f"d{index}" not in nodes:
+            raise InputError(f"{name}: cell Xc{index} does not drive D{index}")
+        if "m" not in layout.inner[model_name]:
+            raise InputError(f"{name}: {model_name} has no inner node M")
+        loads.append(f"Cwm{index} x1.xc{index}.m 0 {farads(wiring['inner'])}")
+
+    # Give the last dummy's output half the tap wiring, because the model counts it so
+    for index in range(cells + 2):
+        share = 0.5 if index == cells + 1 else 1.0
+        loads.append(f"Cwd{index} x1.d{index} 0 {farads(share * wiring['tap'])}")
+    for index, (model_name, nodes) in sorted(layout.buffers.items()):
+        if f"d{index}" not in nodes:
+            raise InputError(f"{name}: tap buffer Xb{index} does not sit on D{index}")
+        if "x" not in layout.inner[model_name]:
+            raise InputError(f"{name}: {model_name} has no inner node X")
+        loads.append(f"Cwx{index} x1.xb{index}.x 0 {farads(wiring['buffer'])}")
+    for port in layout.ports:
+        net = port.lower()
+        if re.fullmatch(r"tap\d+", net):
+            loads.append(f"Cw{net} {net} 0 {farads(wiring['phase'])}")
+        elif re.fullmatch(r"pd\d+", net):
+            loads.append(f"Cw{net} {net} 0 {farads(wiring['detector'])}")
+    return loads
+
+
+def device_lines(netlist, cells):
+    """Device lines of the line's delay cell, as words, by instance name"""
+    layout = structure(netlist, cells)
+    if 0 not in layout.cells:
+        raise InputError(f"{netlist}: vcdl{cells} has no cell Xc0")
+    return {words[0].upper(): words for words in layout.bodies[layout.cells[0][0]]}
 
 
 @dataclass
@@ -296,17 +407,19 @@ def digest(path):
     return hashlib.sha1(Path(path).read_bytes()).hexdigest()
 
 
-def line_deck(netlist, cells, section, corner, points, seeds=None, lone=None):
-    """Testbench of one line: the points in turn, for each seed when seeds are given"""
-    ports = subckt_ports(netlist, f"vcdl{cells}")
-    nodes, loads = wiring(ports, cells, PHASE_LOAD.get(cells, 0.0))
+def line_deck(netlist, cells, section, corner, points, wiring, seeds=None, lone=None):
+    """Testbench of one line with the report's wiring on its nets: the points in turn, for each seed when
+    seeds are given"""
+    layout = structure(netlist, cells)
+    nodes, loads = port_nodes(layout.ports, cells, PHASE_LOAD.get(cells, 0.0))
+    wires = wire_loads(layout, cells, wiring)
     vdd = corner.vdd
     library = kit.model_library("sky130A")
     text = [f"* vcdl{cells} at {corner.name} ({section})", f'.lib "{library}" {section}', f".temp {corner.temp}",
             OPTIONS, f'.include "{Path(netlist).resolve()}"',
             f"Vdd vdd 0 {vdd}", f"Vcn vcn 0 {points[0].vcn:.6g}", f"Vcp vcp 0 {points[0].vcp:.6g}",
             f"Ib vdd ibias {IBIAS}", f"Vin in 0 pulse(0 {vdd} 1n 100p 100p 4.9n {PERIOD:g})",
-            f"X1 {' '.join(nodes)} vcdl{cells}", *loads,
+            f"X1 {' '.join(nodes)} vcdl{cells}", *loads, *wires,
             ".save " + " ".join(f"v(x1.d{tap})" for tap in range(cells + 1)) + " i(vdd)"]
     control = [".control"]
 
@@ -324,15 +437,15 @@ def line_deck(netlist, cells, section, corner, points, seeds=None, lone=None):
     return "\n".join(text + control)
 
 
-def lone_devices(netlist, vdd, bias_n, bias_p, vcn, vcp):
+def lone_devices(netlist, cells, vdd, bias_n, bias_p, vcn, vcp):
     """Each starving and constant device alone, gate at its control or bias, drain at VDD/2"""
-    found = device_lines(netlist)
+    found = device_lines(netlist, cells)
     gates = {"starve_n": vcn, "const_n": bias_n, "starve_p": vcp, "const_p": vdd - bias_p}
     lines, probes = [], {}
     for role, name in LONE.items():
         if name not in found:
-            raise InputError(f"{netlist}: dcell has no device {name}")
-        words = found[name].split()
+            raise InputError(f"{netlist}: the cell of vcdl{cells} has no device {name}")
+        words = list(found[name])
         model_name = words[5]
         tag = role.replace("_", "")
         if role.endswith("_n"):
@@ -438,9 +551,11 @@ def schematic_jobs(lines, corners, lut, work):
             row = line.report["corners"][corner.name]
             bias_n, bias_p = bias_voltages(line.report, corner, lut)
             points = schematic_points(line.report, corner, line.cells)
-            lone = lone_devices(line.netlist, corner.vdd, bias_n, bias_p, row["vcn_lock"], corner.vdd - row["vcn_lock"])
+            lone = lone_devices(line.netlist, line.cells, corner.vdd, bias_n, bias_p, row["vcn_lock"],
+                                corner.vdd - row["vcn_lock"])
             name = f"vcdl{line.cells}_{corner.name}"
-            deck = line_deck(line.netlist, line.cells, corner.process, corner, points, lone=lone)
+            deck = line_deck(line.netlist, line.cells, corner.process, corner, points, line.report["wiring"],
+                             lone=lone)
             jobs.append((name, Path(work) / name, deck, 900))
             plan[name] = (line, corner, points, lone)
     return jobs, plan
@@ -497,6 +612,10 @@ def read_probe(path, line):
         raise InputError(f"{path} is not valid JSON: {error}") from None
     if pick(data, "netlist_sha1", path) != digest(line.netlist):
         raise InputError(f"{path} was made from another netlist than {line.source}; run tools/vcdl_probe.py again")
+    wiring = wiring_of(data, path)
+    if any(not math.isclose(wiring[net], line.report["wiring"][net], rel_tol=1e-9, abs_tol=1e-12)
+           for net in WIRING_NETS):
+        raise InputError(f"{path} was run with other wiring than the sizing report; run tools/vcdl_probe.py again")
     line.montecarlo = {"rise": figure(data, "sigma.rise", path), "fall": figure(data, "sigma.fall", path),
                        "slow_end": figure(data, "slow_end.relative_sigma", path),
                        "samples": int(figure(data, "samples", path))}
@@ -571,7 +690,7 @@ def cell(value, error=False):
 
 
 def text_table(rows):
-    header = ("Corner", "Quantity", "Unit", "Predicted", "Schematic", "Error", "Extracted", "Error")
+    header = ("Corner", "Quantity", "Unit", "Predicted", "Schematic with wiring", "Error", "Extracted", "Error")
     body = [(row[0], row[1], row[2], cell(row[3]), cell(row[4]), cell(row[5], True), cell(row[6]),
              cell(row[7], True)) for row in rows]
     widths = [max(len(str(entry[index])) for entry in [header, *body]) for index in range(len(header))]
@@ -579,15 +698,37 @@ def text_table(rows):
                      for entry in [header, *body])
 
 
+def span(names):
+    return ", ".join(names) if len(names) <= 2 else f"{names[0]} to {names[-1]}"
+
+
+def wiring_table(line):
+    """Rows of the wiring that the decks add, by net"""
+    layout = structure(line.netlist, line.cells)
+    last = line.cells + 1
+    wiring = line.report["wiring"]
+    taps = [port.upper() for port in layout.ports if re.fullmatch(r"TAP\d+", port.upper())]
+    detectors = [port.upper() for port in layout.ports if re.fullmatch(r"PD\d+", port.upper())]
+    return [
+        ("Inner node M of every cell", span([f"x1.xc{index}.m" for index in sorted(layout.cells)]), wiring["inner"]),
+        ("Cell outputs", span([f"x1.d{index}" for index in range(last)]) + f", half on x1.d{last}", wiring["tap"]),
+        ("Inner node X of every tap buffer", span([f"x1.xb{index}.x" for index in sorted(layout.buffers)]),
+         wiring["buffer"]),
+        ("Phase outputs", span(taps), wiring["phase"]),
+        ("Detector outputs", span(detectors), wiring["detector"]),
+    ]
+
+
 def markdown(line, corners, command, extracted_run, misses):
     rows = side_by_side(line)
     name = f"vcdl{line.cells}"
     out = [f"# {name} predictions against ngspice", "",
-           f"This page is generated by `{command}` and is not edited by hand. It holds every prediction of "
-           f"reports/size_{name}.json next to ngspice on the schematic netlist ({line.source}, SHA-1 "
-           f"{digest(line.netlist)[:12]}) at every corner, "
-           f"next to the extracted line from the figures that `signoff run` leaves, and, for the cell delay "
-           f"sigma, next to the 30-sample Monte Carlo run of reports/probe_{name}.json.", "",
+           f"This page is generated by `{command}` and is not edited by hand. It sets every prediction of "
+           f"reports/size_{name}.json beside ngspice on the schematic netlist ({line.source}, SHA-1 "
+           f"{digest(line.netlist)[:12]}) with the report's wiring added, beside the extracted line from the "
+           f"figures that `signoff run` leaves, and, for the cell delay sigma, beside the "
+           f"{line.montecarlo.get('samples', 30)}-sample Monte Carlo run of reports/probe_{name}.json.", "",
+           "## Testbench", "",
            "The schematic decks drive IN with a 100 MHz clock, feed IBIAS with 1 uA from VDD and load the "
            "outputs as the vcdl_delay testbench does. Delays are the mean tap-to-tap delay from tap 0 to tap N "
            "at the line's own tap nodes. The slow end has VCN = 0.25 V and VCP = VDD - 0.25 V, and the fast "
@@ -595,10 +736,22 @@ def markdown(line, corners, command, extracted_run, misses):
            "out at T/N, and the tt controls are the lock voltages of tt held at every corner. Supply currents "
            "are averaged over one period after the first rising edge reaches tap N. Each gm is taken from an "
            "operating point of one device of the netlist's size, gate at its control or bias voltage and "
-           f"drain at VDD/2. A prediction misses when the simulated value is more than {LIMIT:.0%} off it.", ""]
+           "drain at VDD/2.", "",
+           "The predictions include the wiring of the extracted layout, so every deck adds the report's "
+           "wiring_ff as a capacitor to ground on each net that the model charges. The last dummy's output "
+           "takes half the tap wiring, as in the model's supply current.", "",
+           "| Net | Nodes | Wiring (fF) |", "|---|---|---|"]
+    out += [f"| {label} | {nodes} | {value:.4g} |" for label, nodes, value in wiring_table(line)]
+    out += ["", "## Results", "",
+            f"A prediction misses when the simulated value is more than {LIMIT:.0%} off it. The extracted "
+            "figures are read from the vcdl_delay runs of `signoff run`, whose lock point (lk) holds the tt lock "
+            "controls at every corner, so they stand beside the tt controls predictions.", ""]
+    if line.schematic:
+        minutes = sum(found["seconds"] for found in line.schematic.values()) / 60
+        out += [f"The schematic runs of {name} took {minutes:.1f} thread-minutes of ngspice.", ""]
     if not extracted_run:
         out += ["The extracted part was not run, so the Extracted columns are empty.", ""]
-    out += ["| Corner | Quantity | Unit | Predicted | Schematic | Error | Extracted | Error |",
+    out += ["| Corner | Quantity | Unit | Predicted | Schematic with wiring | Error | Extracted | Error |",
             "|---|---|---|---|---|---|---|---|"]
     for row in rows:
         out.append("| " + " | ".join([row[0], row[1].replace("_", " "), row[2], cell(row[3]), cell(row[4]),
@@ -638,6 +791,8 @@ def main(args):
             if report["cells"] != cells:
                 raise InputError(f"size_vcdl{cells}.json is the report of {report['cells']} cells")
             lines.append(Line(cells, report, snapshot(netlist, args.work), netlist))
+            print(f"isadel predict: vcdl{cells} wiring from the sizing report, "
+                  + ", ".join(f"{net} {value:.4g} fF" for net, value in report["wiring"].items()))
         rows = pending_rows(args.pending)
 
         # Simulate the schematic at every corner

@@ -2,6 +2,7 @@
 
 import json
 import math
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -14,6 +15,7 @@ from isadel.size.model import Corner
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "predict"
 CORNERS = [Corner("tt", "tt", 1.2, 27), Corner("ff_cold", "ff", 1.26, -40)]
+WIRING = {"inner": 4.364, "tap": 4.756, "buffer": 1.47, "phase": 1.288, "detector": 13.985}
 
 
 def line_of(report=None):
@@ -188,7 +190,7 @@ def test_point_figures_and_current_window():
 # Monte Carlo probe report
 def test_probe_of_another_netlist_fails(tmp_path):
     line = line_of()
-    probe = {"netlist_sha1": predict.digest(line.netlist), "samples": 30,
+    probe = {"netlist_sha1": predict.digest(line.netlist), "samples": 30, "wiring_ff": dict(WIRING),
              "sigma": {"rise": 0.02, "fall": 0.017}, "slow_end": {"relative_sigma": 0.0085}}
     path = tmp_path / "probe_vcdl16.json"
     path.write_text(json.dumps(probe))
@@ -202,11 +204,22 @@ def test_probe_of_another_netlist_fails(tmp_path):
     with pytest.raises(predict.InputError, match="another netlist"):
         predict.read_probe(path, line)
 
+    # So is a probe run with other wiring, or without any
+    probe["netlist_sha1"] = predict.digest(line.netlist)
+    probe["wiring_ff"]["tap"] = 5.682
+    path.write_text(json.dumps(probe))
+    with pytest.raises(predict.InputError, match="other wiring"):
+        predict.read_probe(path, line)
+    del probe["wiring_ff"]
+    path.write_text(json.dumps(probe))
+    with pytest.raises(predict.InputError, match="wiring_ff is missing"):
+        predict.read_probe(path, line)
+
 
 def test_probe_missing_sigma_fails(tmp_path):
     line = line_of()
     path = tmp_path / "probe_vcdl16.json"
-    path.write_text(json.dumps({"netlist_sha1": predict.digest(line.netlist), "samples": 30,
+    path.write_text(json.dumps({"netlist_sha1": predict.digest(line.netlist), "samples": 30, "wiring_ff": WIRING,
                                 "sigma": {"rise": 0.02}, "slow_end": {"relative_sigma": 0.0085}}))
     print("reading a probe report without the falling sigma")
     with pytest.raises(predict.InputError, match="sigma.fall"):
@@ -217,13 +230,13 @@ def test_probe_missing_sigma_fails(tmp_path):
 def test_ports_from_netlist_and_unknown_port(tmp_path):
     netlist = tmp_path / "vcdl15.spice"
     netlist.write_text(".subckt vcdl15 IN VCP VCN IBIAS VDD VSS TAP0 TAP15 PD0 PD15\n.ends vcdl15\n")
-    ports = predict.subckt_ports(netlist, "vcdl15")
-    nodes, loads = predict.wiring(ports, 15, 0.0)
+    ports = predict.structure(netlist, 15).ports
+    nodes, loads = predict.port_nodes(ports, 15, 0.0)
     print("nodes:", nodes, "loads:", loads)
     assert nodes == ["in", "vcp", "vcn", "ibias", "vdd", "0", "tap0", "tap15", "pd0", "pd15"]
     assert loads == ["Cpd0 pd0 0 2e-15", "Cpd15 pd15 0 2e-15"]
     with pytest.raises(predict.InputError, match="VB"):
-        predict.wiring([*ports, "VB"], 15, 0.0)
+        predict.port_nodes([*ports, "VB"], 15, 0.0)
 
 
 def test_table_says_extracted_not_run():
@@ -235,10 +248,102 @@ def test_table_says_extracted_not_run():
     assert "isadel:predict:vcdl16:tt:slow_end:schematic" in text
 
 
+# Wiring on the line's nets
+def wire_lines(deck):
+    return sorted(line for line in deck.splitlines() if line.startswith("Cw"))
+
+
+def case_deck(netlist=CASES / "vcdl2.spice", wiring=WIRING):
+    point = predict.Point("lock", 0.6, 0.6, predict.timing(2, True), True)
+    return predict.line_deck(netlist, 2, "tt", CORNERS[0], [point], wiring)
+
+
+def test_wiring_lands_on_line_nets():
+    found = wire_lines(case_deck())
+    print("\n".join(found))
+    assert found == sorted([
+        "Cwm0 x1.xc0.m 0 4.364e-15", "Cwm1 x1.xc1.m 0 4.364e-15", "Cwm2 x1.xc2.m 0 4.364e-15",
+        "Cwm3 x1.xc3.m 0 4.364e-15",
+        "Cwd0 x1.d0 0 4.756e-15", "Cwd1 x1.d1 0 4.756e-15", "Cwd2 x1.d2 0 4.756e-15", "Cwd3 x1.d3 0 2.378e-15",
+        "Cwx0 x1.xb0.x 0 1.47e-15", "Cwx1 x1.xb1.x 0 1.47e-15", "Cwx2 x1.xb2.x 0 1.47e-15",
+        "Cwtap0 tap0 0 1.288e-15", "Cwtap1 tap1 0 1.288e-15", "Cwtap2 tap2 0 1.288e-15",
+        "Cwpd0 pd0 0 1.3985e-14", "Cwpd2 pd2 0 1.3985e-14"])
+
+
+def test_report_wiring_read():
+    report = predict.load_report(CASES / "report_vcdl16.json", CORNERS)
+    print("wiring:", report["wiring"])
+    assert report["wiring"] == WIRING
+
+
+@pytest.mark.parametrize("case, message", [("report_no_wiring.json", "wiring_ff is missing"),
+                                           ("report_wiring_garbled.json", "wiring_ff.tap is '4.756 fF'")])
+def test_report_wiring_missing_or_garbled_fails(case, message):
+    print("loading", case)
+    with pytest.raises(predict.InputError, match=message):
+        predict.load_report(CASES / case, CORNERS)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda wiring: wiring.pop("detector"), "wiring_ff.detector is missing"),
+    (lambda wiring: wiring.update(buffer=-1.47), "wiring_ff.buffer is negative"),
+    (lambda wiring: wiring.update(last=1.0), "net last"),
+    (lambda wiring: wiring.update(inner=None), "wiring_ff.inner is missing"),
+])
+def test_report_wiring_refusals(tmp_path, change, message):
+    data = json.loads((CASES / "report_vcdl16.json").read_text())
+    change(data["wiring_ff"])
+    path = tmp_path / "size_vcdl16.json"
+    path.write_text(json.dumps(data))
+    print("wiring_ff:", data["wiring_ff"])
+    with pytest.raises(predict.InputError, match=message):
+        predict.load_report(path, CORNERS)
+
+
+def rename(text, subckt, old, new):
+    """The netlist with one node renamed inside one subcircuit"""
+    head = text.index(f".subckt {subckt} ")
+    tail = text.index(f".ends {subckt}", head)
+    return text[:head] + re.sub(rf"\b{old}\b", new, text[head:tail]) + text[tail:]
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: rename(text, "vcdl2_dcell", "M", "MID"), "vcdl2_dcell has no inner node M"),
+    (lambda text: rename(text, "vcdl2_tapbuf_phase", "X", "XI"), "vcdl2_tapbuf_phase has no inner node X"),
+    (lambda text: text.replace("Xc3 D2 D3 VCP VCN VBP IBIAS VDD VSS vcdl2_dcell\n", ""), "not Xc0 to Xc3"),
+    (lambda text: text.replace("Xb1 D1 TAP1", "Xb1 D2 TAP1"), "Xb1 does not sit on D1"),
+    (lambda text: text.replace("Xc1 D0 D1", "Xc1 D0 D9"), "Xc1 does not drive D1"),
+    (lambda text: text.replace("vcdl2_dcell\nXc2", "dcell\nXc2"), "dcell is instantiated"),
+])
+def test_wiring_refuses_netlist_without_its_nets(tmp_path, change, message):
+    text = (CASES / "vcdl2.spice").read_text()
+    garbled = change(text)
+    assert garbled != text
+    netlist = tmp_path / "vcdl2.spice"
+    netlist.write_text(garbled)
+    print(f"expecting '{message}'")
+    with pytest.raises(predict.InputError, match=message):
+        case_deck(netlist)
+
+
+@pytest.mark.parametrize("cells, counts", [(16, {"m": 18, "d": 18, "x": 17, "tap": 17, "pd": 2}),
+                                           (15, {"m": 17, "d": 17, "x": 2, "tap": 2, "pd": 2})])
+def test_wiring_on_committed_netlists(cells, counts):
+    netlist = ROOT / "netlists" / f"vcdl{cells}.spice"
+    point = predict.Point("lock", 0.6, 0.6, predict.timing(cells, True), True)
+    found = wire_lines(predict.line_deck(netlist, cells, "tt", CORNERS[0], [point], WIRING))
+    kinds = {}
+    for line in found:
+        kind = next(kind for kind in ("tap", "pd", "m", "d", "x") if line[2:].startswith(kind))
+        kinds[kind] = kinds.get(kind, 0) + 1
+    print(f"vcdl{cells}:", kinds)
+    assert kinds == counts
+
+
 # One small ngspice run: the lone devices of the committed netlist at tt
 def test_lone_device_gm_runs(tmp_path):
     netlist = ROOT / "netlists" / "vcdl16.spice"
-    lone = predict.lone_devices(netlist, 1.2, 0.5, 0.65, 0.6, 0.6)
+    lone = predict.lone_devices(netlist, 16, 1.2, 0.5, 0.65, 0.6, 0.6)
     deck = "\n".join(["* lone devices", f'.lib "{predict.kit.model_library("sky130A")}" tt', ".temp 27",
                       "Vdd vdd 0 1.2", *lone["lines"], ".control", "op",
                       *[f"let gm_{role} = {probe}" for role, probe in lone["probes"].items()],

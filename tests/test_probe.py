@@ -1,17 +1,23 @@
 """Schematic Monte Carlo probe"""
 
+import argparse
 import math
+import shutil
 import sys
 from pathlib import Path
 
 import pytest
 
 from isadel import predict
+from isadel.size.model import Corner
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 
 import vcdl_probe  # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "predict"
+WIRING = {"inner": 4.364, "tap": 4.756, "buffer": 1.47, "phase": 1.288, "detector": 13.985}
 
 
 def taps(start, delays):
@@ -94,6 +100,7 @@ def test_samples_read_from_output():
     print("sample 2000:", {key: value for key, value in samples[2000].items() if not key.endswith("_ps")})
     assert samples[2000]["slow_end_ps"] == pytest.approx(1010)
     assert samples[2000]["supply_ua"] == pytest.approx(80)
+    assert samples[2000]["tau_ps"] == pytest.approx(605)
 
 
 def test_sample_with_missing_edge_fails():
@@ -116,3 +123,45 @@ def test_lock_file_needs_both_controls(tmp_path):
         vcdl_probe.lock_controls(path, 16)
     with pytest.raises(vcdl_probe.ProbeError):
         vcdl_probe.lock_controls(tmp_path / "none.spice", 16)
+
+
+# Wiring and lock controls of the runs
+def test_every_sample_deck_carries_the_wiring(tmp_path):
+    corner = Corner("tt", "tt", 1.2, 27)
+    seeds = list(range(2000, 2005))
+    batch, points = vcdl_probe.jobs(2, CASES / "vcdl2.spice", corner, (0.6, 0.6), WIRING, seeds, 2, tmp_path)
+    print("runs:", [job[0] for job in batch], "points:", [point.name for point in points])
+    assert [job[0] for job in batch] == ["vcdl2_seeds_2000_2002", "vcdl2_seeds_2003_2004"]
+    for _, _, deck, _ in batch:
+        wires = [line for line in deck.splitlines() if line.startswith("Cw")]
+        assert len(wires) == 4 + 4 + 3 + 3 + 2
+        assert "Cwm3 x1.xc3.m 0 4.364e-15" in wires and "Cwx1 x1.xb1.x 0 1.47e-15" in wires
+        assert "Cwpd2 pd2 0 1.3985e-14" in wires
+
+
+def probe_tree(tmp_path, report, lock):
+    """Folders of one line for plan(): the stub netlist, a sizing report, a lock file and a spec"""
+    for folder in ("netlists", "reports", "params"):
+        (tmp_path / folder).mkdir()
+    shutil.copy(CASES / "vcdl16.spice", tmp_path / "netlists" / "vcdl16.spice")
+    shutil.copy(CASES / report, tmp_path / "reports" / "size_vcdl16.json")
+    (tmp_path / "params" / "vcdl16.lock.spice").write_text(
+        f"* lock\n.csparam vcn16_lock = {lock[0]}\n.csparam vcp16_lock = {lock[1]}\n")
+    (tmp_path / "spec.toml").write_text('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.2\ntemp = 27\n')
+    return argparse.Namespace(netlists=tmp_path / "netlists", params=tmp_path / "params",
+                              reports=tmp_path / "reports", spec=tmp_path / "spec.toml", work=tmp_path / "work",
+                              seed=2000, samples=4, chunks=2)
+
+
+def test_lock_file_of_another_sizing_run_fails(tmp_path):
+    args = probe_tree(tmp_path, "report_vcdl16.json", (0.6100, 0.5900))
+    print("planning with a lock file 10 mV off the report's tt lock")
+    with pytest.raises(vcdl_probe.ProbeError, match="locks at 0.6000 V"):
+        vcdl_probe.plan(16, args)
+
+
+def test_report_without_wiring_fails(tmp_path):
+    args = probe_tree(tmp_path, "report_no_wiring.json", (0.6000, 0.6000))
+    print("planning from a sizing report without wiring_ff")
+    with pytest.raises(predict.InputError, match="wiring_ff is missing"):
+        vcdl_probe.plan(16, args)
