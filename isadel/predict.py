@@ -441,7 +441,9 @@ def lone_devices(netlist, cells, vdd, bias_n, bias_p, vcn, vcp):
     """Each starving and constant device alone, gate at its control or bias, drain at VDD/2"""
     found = device_lines(netlist, cells)
     gates = {"starve_n": vcn, "const_n": bias_n, "starve_p": vcp, "const_p": vdd - bias_p}
-    lines, probes = [], {}
+
+    # Feed the lone PMOS devices from their own supply, because the line's current is read at Vdd
+    lines, probes = [f"Vlone vlone 0 {vdd:.6g}"], {}
     for role, name in LONE.items():
         if name not in found:
             raise InputError(f"{netlist}: the cell of vcdl{cells} has no device {name}")
@@ -451,7 +453,7 @@ def lone_devices(netlist, cells, vdd, bias_n, bias_p, vcn, vcp):
         if role.endswith("_n"):
             words[1:5] = [f"d{tag}", f"g{tag}", "0", "0"]
         else:
-            words[1:5] = [f"d{tag}", f"g{tag}", "vdd", "vdd"]
+            words[1:5] = [f"d{tag}", f"g{tag}", "vlone", "vlone"]
         words[0] = f"X{tag}"
         lines += [f"Vg{tag} g{tag} 0 {gates[role]:.6g}", f"Vd{tag} d{tag} 0 {vdd / 2:.6g}", " ".join(words)]
         probes[role] = f"@m.x{tag}.m{model_name}[gm]"

@@ -340,6 +340,13 @@ def test_wiring_on_committed_netlists(cells, counts):
     assert kinds == counts
 
 
+def test_lone_devices_stay_off_the_line_supply():
+    lone = predict.lone_devices(CASES / "vcdl2.spice", 2, 1.2, 0.5, 0.65, 0.6, 0.6)
+    print("\n".join(lone["lines"]))
+    assert not any("vdd" in line.lower().split() for line in lone["lines"])
+    assert "Vlone vlone 0 1.2" in lone["lines"]
+
+
 # One small ngspice run: the lone devices of the committed netlist at tt
 def test_lone_device_gm_runs(tmp_path):
     netlist = ROOT / "netlists" / "vcdl16.spice"
