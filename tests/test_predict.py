@@ -285,14 +285,16 @@ def test_report_wiring_missing_or_garbled_fails(case, message):
 
 
 @pytest.mark.parametrize("change, message", [
-    (lambda wiring: wiring.pop("detector"), "wiring_ff.detector is missing"),
-    (lambda wiring: wiring.update(buffer=-1.47), "wiring_ff.buffer is negative"),
-    (lambda wiring: wiring.update(last=1.0), "net last"),
-    (lambda wiring: wiring.update(inner=None), "wiring_ff.inner is missing"),
+    (lambda data: data["wiring_ff"].pop("detector"), "wiring_ff.detector is missing"),
+    (lambda data: data["wiring_ff"].update(buffer=-1.47), "wiring_ff.buffer is negative"),
+    (lambda data: data["wiring_ff"].update(last=1.0), "net last"),
+    (lambda data: data["wiring_ff"].update(inner=None), "wiring_ff.inner is missing"),
+    (lambda data: data["wiring_ff"].update(phase=True), "wiring_ff.phase is True"),
+    (lambda data: data.update(wiring_ff=[4.364, 4.756]), "not a table of nets"),
 ])
 def test_report_wiring_refusals(tmp_path, change, message):
     data = json.loads((CASES / "report_vcdl16.json").read_text())
-    change(data["wiring_ff"])
+    change(data)
     path = tmp_path / "size_vcdl16.json"
     path.write_text(json.dumps(data))
     print("wiring_ff:", data["wiring_ff"])
