@@ -4,9 +4,9 @@ VENV := .venv
 BIN := $(VENV)/bin
 CELLS := vcdl16 vcdl15
 
-.PHONY: all setup lut netlists layout check-ring signoff test clean
+.PHONY: all setup lut size size-cold netlists layout check-ring signoff test clean
 
-all: setup lut netlists layout check-ring signoff
+all: setup lut size netlists layout check-ring signoff
 
 setup: $(VENV)/.installed
 
@@ -18,6 +18,17 @@ $(VENV)/.installed: pyproject.toml
 # Tables of both devices at every corner and temperature, with the Pelgrom sweep
 lut: setup
 	$(BIN)/python -m isadel.cli lut --kit sky130A --dev nfet_01v8_lvt pfet_01v8_lvt --vdd 1.2 --out build/lut
+
+# Size both lines into build/size from the committed calibration; signoff's rebuilt check compares the
+# result with the committed sizes. size-cold searches the input drive and calibration from scratch.
+size: size-16 size-15
+
+size-%: setup
+	$(BIN)/python -m isadel.cli size vcdl --cells $* --dummies 2 --fref 100e6 --start reports/size_vcdl$*.json \
+		--params-out build/size --netlist-out build/size --report-out build/size --work build/size/runs
+
+size-cold: setup
+	$(foreach cells,16 15,$(BIN)/python -m isadel.cli size vcdl --cells $(cells) --dummies 2 --fref 100e6 &&) true
 
 # Run the package from the tree with -m, so that a patched copy of the project runs its own code
 netlists: setup

@@ -84,6 +84,7 @@ def parser():
     vcdl.add_argument("--netlist-out", default="netlists")
     vcdl.add_argument("--report-out", default="reports")
     vcdl.add_argument("--work", default="build/size", help="folder for the calibration runs")
+    vcdl.add_argument("--start", help="sizing report whose drive and calibration to begin from")
     vcdl.set_defaults(func=run_size_vcdl)
     ota = blocks.add_parser("ota", help="gm/ID sizing of the control OTA")
     ota.add_argument("rest", nargs=argparse.REMAINDER)

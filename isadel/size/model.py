@@ -164,21 +164,45 @@ def nodes(tables, params, vdd, wiring, cells, phase_load):
 
 @dataclass
 class Currents:
+    """Source currents of each side, with the input device in series: the input passes at most full
+    (fully on), weighed by beta, so that a slow stage is set by its sources and a fast one by its input"""
+
     starve_n: float
     const_n: float
     starve_p: float
     const_p: float
+    full_n: float = math.inf
+    full_p: float = math.inf
+    beta: float = 0.0
 
     @property
-    def n(self):
+    def source_n(self):
         return self.starve_n + self.const_n
 
     @property
-    def p(self):
+    def source_p(self):
         return self.starve_p + self.const_p
 
+    @property
+    def n(self):
+        return 1 / (1 / self.source_n + self.beta / self.full_n)
 
-def currents(tables, params, vdd, vcn, vcp, biased):
+    @property
+    def p(self):
+        return 1 / (1 / self.source_p + self.beta / self.full_p)
+
+
+def source_for(effective, full, beta):
+    """Source current that gives the effective current, or None when the input device cannot"""
+    rest = 1 / effective - beta / full
+    return None if rest <= 0 else 1 / rest
+
+
+def full_current(tables, entry, vdd):
+    return at(tables, "id", entry, vdd, vdd / 2)
+
+
+def currents(tables, params, vdd, vcn, vcp, biased, beta=0.0):
     cell = params["cell"]
     vds = vdd / 2
     return Currents(
@@ -186,6 +210,9 @@ def currents(tables, params, vdd, vcn, vcp, biased):
         const_n=at(tables, "id", cell["const_n"], biased.vbn, vds),
         starve_p=at(tables, "id", cell["starve_p"], vdd - vcp, vds),
         const_p=at(tables, "id", cell["const_p"], biased.vsg_p, vds),
+        full_n=full_current(tables, cell["input_n"], vdd),
+        full_p=full_current(tables, cell["input_p"], vdd),
+        beta=beta,
     )
 
 
@@ -202,6 +229,8 @@ class Line:
     phase_load: float
     crowbar: float = 0.0
     buffer_crowbar: float = 0.0
+    beta: float = 0.0
+    correction: dict = None
 
     def __post_init__(self):
         vdd = self.corner.vdd
@@ -216,11 +245,19 @@ class Line:
         return vcn, self.vdd - vcn
 
     def stage_currents(self, vcn):
-        return currents(self.tables, self.params, self.vdd, *self.controls(vcn), self.bias)
+        return currents(self.tables, self.params, self.vdd, *self.controls(vcn), self.bias, self.beta)
 
     def delays_at(self, vcn, vcp):
         """Rising and falling cell delay at controls given apart"""
-        return self.delays(vcn, currents(self.tables, self.params, self.vdd, vcn, vcp, self.bias))
+        return self.delays(vcn, currents(self.tables, self.params, self.vdd, vcn, vcp, self.bias, self.beta))
+
+    def factor(self, vcn):
+        """Correction from the calibration runs at this corner, linear in VCN between the two ends"""
+        if not self.correction:
+            return 1.0
+        low, high = SWING, self.vdd - SWING
+        place = min(1.0, max(0.0, (vcn - low) / (high - low)))
+        return self.correction["slow"] + (self.correction["fast"] - self.correction["slow"]) * place
 
     def delays(self, vcn, flow=None):
         """Rising and falling cell delay at VCN, with VCP = VDD - VCN"""
@@ -229,7 +266,8 @@ class Line:
         side = {"n": flow.n, "p": flow.p}
         if min(side.values()) <= 0:
             raise ModelError(f"no current at VCN = {vcn:.3f} V")
-        return {edge: scale * (self.nodes.inner / side[first] + self.nodes.tap / side[second])
+        factor = self.factor(vcn)
+        return {edge: factor * scale * (self.nodes.inner / side[first] + self.nodes.tap / side[second])
                 for edge, (first, second) in EDGES.items()}
 
     def delay(self, vcn):
@@ -261,7 +299,7 @@ class Line:
 
     def share(self, vcn):
         flow = self.stage_currents(vcn)
-        return (flow.starve_n / flow.n + flow.starve_p / flow.p) / 2
+        return (flow.starve_n / flow.source_n + flow.starve_p / flow.source_p) / 2
 
     def gm(self, vcn):
         cell = self.params["cell"]
@@ -301,7 +339,8 @@ def sigma_cell(line, pelgrom, vcn, sensitivity=1.0):
     gm = line.gm(vcn)
     delays = line.delays(vcn, flow)
     scale = line.k * line.vdd
-    side = {"n": (flow.n, flow.starve_n, flow.const_n), "p": (flow.p, flow.starve_p, flow.const_p)}
+    side = {"n": (flow.n, flow.source_n, flow.starve_n, flow.const_n),
+            "p": (flow.p, flow.source_p, flow.starve_p, flow.const_p)}
     result = {}
     for edge, (first, second) in EDGES.items():
         terms = {}
@@ -312,10 +351,12 @@ def sigma_cell(line, pelgrom, vcn, sensitivity=1.0):
 
         # Current devices, weighted by the share of the cell delay that their stage takes
         for stage, (kind, node) in enumerate(((first, line.nodes.inner), (second, line.nodes.tap)), 1):
-            total, starving, constant = side[kind]
+            total, source, starving, constant = side[kind]
             weight = scale * node / total / delays[edge]
-            for role, current in ((f"starve_{kind}", starving), (f"const_{kind}", constant)):
-                relative = gm[role] * sigma_vth(pelgrom, cell[role]) / total
+
+            # A source device moves the stage current by its own part, less what the input device takes
+            for role in (f"starve_{kind}", f"const_{kind}"):
+                relative = gm[role] * sigma_vth(pelgrom, cell[role]) / source * (total / source)
                 terms[f"{role}_{stage}"] = weight * relative
         result[edge] = {"sigma": math.sqrt(sum(value ** 2 for value in terms.values())), "terms": terms}
     return result
@@ -334,8 +375,8 @@ def sigma_slow_end(line, pelgrom):
         return at(tables, "gm", entry, vgs, vds) / at(tables, "id", entry, vgs, vds)
 
     b = line.bias
-    const_n = ratio(cell["const_n"], b.vbn, vdd / 2) * flow.const_n / flow.n
-    const_p = ratio(cell["const_p"], b.vsg_p, vdd / 2) * flow.const_p / flow.p
+    const_n = ratio(cell["const_n"], b.vbn, vdd / 2) * flow.const_n / flow.source_n * flow.n / flow.source_n
+    const_p = ratio(cell["const_p"], b.vsg_p, vdd / 2) * flow.const_p / flow.source_p * flow.p / flow.source_p
     mirror = ratio(devices["mirror_n"], b.vbn, max(0.05, vdd - b.vsg_p))
     diode_n = sigma_vth(pelgrom, devices["diode_n"])
     mirror_n = sigma_vth(pelgrom, devices["mirror_n"])

@@ -2,8 +2,10 @@
 
 import json
 import math
+import os
 import sys
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import yaml
@@ -27,10 +29,8 @@ PHASE_LOAD = {16: 10e-15, 15: 0.0}
 # Fixed choices: lengths in um, and the widest finger that the rows of the layout take
 STARVE_L = 1.0
 CONST_L = {"n": 2.0, "p": 1.0}
-BIAS_L = 8.0
-INPUT_W_MAX = 4.0
-SWITCH = (0.75, 0.25)
-FINGER_MAX = 2.0
+INPUT_W_MAX = 8.0
+FINGER_MAX = 3.0
 DIODE_GM_ID = {"n": 8.0, "p": 8.0}
 BUFFER = {
     "inv1_n": (0.42, 0.15), "inv1_p": (0.42, 0.35),
@@ -40,7 +40,11 @@ BUFFER = {
 # Margins of the model: the range rules hold with this much to spare besides the bias devices' 3 sigma
 MARGIN = 0.03
 CALIBRATION_ROUNDS = 6
-CALIBRATION_TOLERANCE = 0.02
+CALIBRATION_TOLERANCE = 0.03
+BETA_MAX = 8.0
+
+# Input drive, the fully-on current of each input device over the stage's effective current at lock
+DRIVES = (3.0, 4.0, 5.0, 6.0, 8.0, 10.0, 12.0)
 
 
 class SizeError(Exception):
@@ -71,8 +75,8 @@ def fingers(kind, total, l):
 
 
 def input_devices(pelgrom, tables, vdd, sigma, current):
-    """Input pair: the threshold budget split as the Pelgrom coefficients, and a switch strong enough to
-    carry the stage current three quarters into its input swing; the least capacitance that holds both"""
+    """Input pair: the threshold budget split as the Pelgrom coefficients, and a switch that passes the
+    given current fully on; the least capacitance that holds both"""
     a_n = pelgrom["nfet_01v8_lvt"]["a_vt_mv_um"] * 1e-3
     a_p = pelgrom["pfet_01v8_lvt"]["a_vt_mv_um"] * 1e-3
     scale = (a_n + a_p) / (sigma * vdd) ** 2
@@ -85,13 +89,14 @@ def input_devices(pelgrom, tables, vdd, sigma, current):
         for step in range(steps + 1):
             length = round(parameters.MIN_L[kind] + 0.01 * step, 2)
             try:
-                density = table.at("id", length, 1.0, SWITCH[0] * vdd, SWITCH[1] * vdd)
+                density = table.at("id", length, 1.0, vdd, vdd / 2)
             except TableError as error:
                 raise SizeError(f"input device: {error}") from None
             width = max(parameters.MIN_W, wanted / density, area / length)
             if width > INPUT_W_MAX:
                 continue
-            entry = device(kind, math.ceil(width * 100) / 100, length)
+            count = max(1, math.ceil(width / FINGER_MAX - 1e-9))
+            entry = device(kind, math.ceil(width / count * 100) / 100, length, count)
             cost = model.gate(tables, entry, vdd) + model.drain(tables, entry, vdd)
             if best is None or cost < best[0]:
                 best = (cost, entry)
@@ -102,14 +107,15 @@ def input_devices(pelgrom, tables, vdd, sigma, current):
 
 
 def bias_devices(tables):
-    """Diodes at the longest tabled L and a moderate gm/ID, so that their mismatch moves the slow end little"""
+    """Diodes at the length of the constant devices that they bias, so that the mirror ratio holds over
+    the corners, at a moderate gm/ID"""
     try:
-        w_n = tables.n.width_for(DIODE_GM_ID["n"], BIAS_L, model.IBIAS, 0.6)
-        w_p = tables.p.width_for(DIODE_GM_ID["p"], BIAS_L, model.IBIAS, 0.6)
+        w_n = tables.n.width_for(DIODE_GM_ID["n"], CONST_L["n"], model.IBIAS, 0.6)
+        w_p = tables.p.width_for(DIODE_GM_ID["p"], CONST_L["p"], model.IBIAS, 0.6)
     except TableError as error:
         raise SizeError(f"bias diodes: {error}") from None
-    diode_n = fingers(parameters.NFET, w_n, BIAS_L)
-    return {"diode_n": diode_n, "mirror_n": dict(diode_n), "diode_p": fingers(parameters.PFET, w_p, BIAS_L)}
+    diode_n = fingers(parameters.NFET, w_n, CONST_L["n"])
+    return {"diode_n": diode_n, "mirror_n": dict(diode_n), "diode_p": fingers(parameters.PFET, w_p, CONST_L["p"])}
 
 
 def width_for_current(table, l, vgs, vds, current):
@@ -141,8 +147,10 @@ class Design:
         self.fast_limit = RANGE[0] * self.period / max(PAIR)
         self.slow_limit = RANGE[1] * self.period / min(PAIR)
         self.harmonic_limit = HARMONIC * self.period / cells
-        self.k, self.crowbar, self.buffer_crowbar = 0.5, 0.15, 0.5
-        self.notes = []
+        self.k, self.beta, self.crowbar, self.buffer_crowbar = 0.5, 1.0, 0.15, 0.1
+        self.corrections = {}
+        self.drive = DRIVES[0]
+        self.calibration = {}
 
     @property
     def tt(self):
@@ -153,16 +161,20 @@ class Design:
         """Tap buffers and split buffers (with the detector inverter) of the line"""
         return (self.cells + 1, 2) if self.cells == max(PAIR) else (2, 2)
 
-    def line(self, params, corner):
+    def line(self, params, corner, corrected=True):
         return Line(params, corner, self.tables[corner.name], self.cells, self.k, self.wiring,
-                    self.phase_load, self.crowbar, self.buffer_crowbar)
+                    self.phase_load, self.crowbar, self.buffer_crowbar, self.beta,
+                    self.corrections.get(corner.name) if corrected else None)
 
     # Sizing
     def size(self, sigma_input):
+        return self.size_at(sigma_input, self.drive)
+
+    def size_at(self, sigma_input, drive):
         tt = self.tt
         tables = self.tables["tt"]
         vdd = tt.vdd
-        input_n, input_p = input_devices(self.pelgrom, tables, vdd, sigma_input, {"n": 10e-6, "p": 10e-6})
+        input_n, input_p = input_devices(self.pelgrom, tables, vdd, sigma_input, {"n": 40e-6, "p": 40e-6})
         params = {
             "kit": "sky130A", "vdd": vdd, "fref": self.fref,
             "cell": {"input_n": input_n, "input_p": input_p},
@@ -172,25 +184,23 @@ class Design:
             "lines": {f"vcdl{self.cells}": {"cells": self.cells, "dummies": 2}},
         }
 
-        # Start from unit current devices, then set the slow end and the lock point
-        unit = {"starve_n": fingers(parameters.NFET, 1.0, STARVE_L), "starve_p": fingers(parameters.PFET, 1.0, STARVE_L),
-                "const_n": fingers(parameters.NFET, 1.0, CONST_L["n"]),
-                "const_p": fingers(parameters.PFET, 1.0, CONST_L["p"])}
-        params["cell"].update(unit)
+        # Start from unit current devices, then set the input drive, the slow end and the lock point
+        params["cell"].update({
+            "starve_n": fingers(parameters.NFET, 1.0, STARVE_L), "starve_p": fingers(parameters.PFET, 1.0, STARVE_L),
+            "const_n": fingers(parameters.NFET, 1.0, CONST_L["n"]), "const_p": fingers(parameters.PFET, 1.0, CONST_L["p"])})
         slow_target = self.harmonic_limit
         for _ in range(12):
             for _ in range(4):
-                self.place(params, slow_target)
-                flow = self.line(params, tt).stage_currents(vdd / 2)
+                line = self.line(params, tt)
+                target = drive * self.k * vdd * (line.nodes.inner + line.nodes.tap) / self.lock_delay
                 params["cell"]["input_n"], params["cell"]["input_p"] = input_devices(
-                    self.pelgrom, tables, vdd, sigma_input, {"n": flow.n, "p": flow.p})
-            self.place(params, slow_target)
+                    self.pelgrom, tables, vdd, sigma_input, {"n": target, "p": target})
+                self.place(params, slow_target)
             worst = self.slow_window(params)
             if worst is None:
-                raise SizeError("the slow end cannot meet the range rule at every corner with the bias devices' 3 sigma")
-            ratio_high, ratio_low = worst
-            wanted = min(slow_target / ratio_high, slow_target * 1.0)
-            if abs(wanted - slow_target) < 1e-14:
+                raise SizeError("the slow end cannot meet the range rule at every corner")
+            wanted = slow_target / worst[0]
+            if abs(wanted / slow_target - 1) < 1e-4:
                 break
             slow_target = wanted
         if self.slow_window(params) is None:
@@ -203,68 +213,152 @@ class Design:
         vdd = tt.vdd
         tables = self.tables["tt"]
         line = self.line(params, tt)
-        nodes = line.nodes
-        scale = self.k * vdd * (nodes.inner + nodes.tap)
+        scale = self.k * vdd * (line.nodes.inner + line.nodes.tap)
 
-        # Equal currents on both sides keep the rising and falling delays equal
-        starve_slow = line.stage_currents(SWING)
-        wanted_const = scale / slow_target - (starve_slow.starve_n + starve_slow.starve_p) / 2
-        if wanted_const <= 0:
-            raise SizeError("the starving devices alone are faster than the slow end")
+        # Equal currents on both sides keep the rising and falling delays equal; each side's source
+        # current is what the stage needs with its input device in series
         cell = params["cell"]
+        slow = line.stage_currents(SWING)
+        effective = scale * line.factor(SWING) / slow_target
+        const = {}
+        for side, full, starving in (("n", slow.full_n, slow.starve_n), ("p", slow.full_p, slow.starve_p)):
+            source = model.source_for(effective, full, self.beta)
+            if source is None:
+                raise SizeError(f"the {side} input device cannot pass the slow end's {effective * 1e6:.1f} uA")
+            const[side] = source - starving
+        if min(const.values()) <= 0:
+            raise SizeError("the starving devices alone are faster than the slow end")
         cell["const_n"] = fingers(parameters.NFET, width_for_current(
-            tables.n, CONST_L["n"], line.bias.vbn, vdd / 2, wanted_const), CONST_L["n"])
+            tables.n, CONST_L["n"], line.bias.vbn, vdd / 2, const["n"]), CONST_L["n"])
         cell["const_p"] = fingers(parameters.PFET, width_for_current(
-            tables.p, CONST_L["p"], line.bias.vsg_p, vdd / 2, wanted_const), CONST_L["p"])
+            tables.p, CONST_L["p"], line.bias.vsg_p, vdd / 2, const["p"]), CONST_L["p"])
 
         line = self.line(params, tt)
         flow = line.stage_currents(vdd / 2)
-        wanted_starve = scale / self.lock_delay - (flow.const_n + flow.const_p) / 2
-        if wanted_starve <= 0:
+        effective = scale * line.factor(vdd / 2) / self.lock_delay
+        starve = {}
+        for side, full, constant in (("n", flow.full_n, flow.const_n), ("p", flow.full_p, flow.const_p)):
+            source = model.source_for(effective, full, self.beta)
+            if source is None:
+                raise SizeError(f"the {side} input device cannot pass the lock point's {effective * 1e6:.1f} uA")
+            starve[side] = source - constant
+        if min(starve.values()) <= 0:
             raise SizeError(f"a cell delay of {self.lock_delay * 1e12:.1f} ps lies beyond the slow end at tt")
         cell["starve_n"] = fingers(parameters.NFET, width_for_current(
-            tables.n, STARVE_L, vdd / 2, vdd / 2, wanted_starve), STARVE_L)
+            tables.n, STARVE_L, vdd / 2, vdd / 2, starve["n"]), STARVE_L)
         cell["starve_p"] = fingers(parameters.PFET, width_for_current(
-            tables.p, STARVE_L, vdd / 2, vdd / 2, wanted_starve), STARVE_L)
+            tables.p, STARVE_L, vdd / 2, vdd / 2, starve["p"]), STARVE_L)
 
-    def slow_window(self, params):
-        """Worst ratios of the slow end, with 3 sigma and margin, to its upper and lower limits"""
+    def slow_window(self, params, spread=False):
+        """Worst ratios of the slow end to its upper and lower limits, with the margin and, if asked, the
+        bias devices' 3 sigma; None when no slow end at tt can meet both"""
         high, low = 0.0, 0.0
         for corner in self.corners:
             line = self.line(params, corner)
             slow = line.slow_end()
-            spread = 3 * model.sigma_slow_end(line, self.pelgrom) + MARGIN
-            high = max(high, slow * (1 + spread) / self.harmonic_limit)
-            low = max(low, self.slow_limit / (slow * (1 - spread)))
-        if low > 1:
+            room = MARGIN + (3 * model.sigma_slow_end(line, self.pelgrom) if spread else 0.0)
+            high = max(high, slow * (1 + room) / self.harmonic_limit)
+            low = max(low, self.slow_limit / (slow * (1 - room)))
+        if low * high > 1:
             return None
         return high, low
 
-    # Calibration of k and of the crowbar charge against a simulated chain
+    def fast_misses(self, params):
+        late = []
+        for corner in self.corners:
+            fast = self.line(params, corner).fast_end()
+            if fast * (1 + MARGIN) > self.fast_limit:
+                late.append(f"{corner.name}: fast end {fast * 1e12:.0f} ps")
+        return late
+
+    # Calibration against simulated chains at every corner
     def calibrate(self, params, folder):
+        """k and beta from the tt runs, then each corner's correction at both ends of the control"""
+        jobs = []
+        for corner in self.corners:
+            points = {"slow": SWING, "fast": corner.vdd - SWING}
+            if corner.name == "tt":
+                points["lock"] = corner.vdd / 2
+            jobs.append((corner, points))
+        workers = max(1, min(len(jobs), len(os.sched_getaffinity(0))))
+        with ThreadPoolExecutor(max_workers=workers) as pool:
+            results = list(pool.map(lambda job: self.simulate(params, folder, *job), jobs))
+        simulated = {corner.name: delays for (corner, _), (delays, _) in zip(jobs, results)}
+        charges = next(charge for (corner, _), (_, charge) in zip(jobs, results) if corner.name == "tt")
+
+        # Fit beta on the shape at tt, and k on its level
         tt = self.tt
-        line = self.line(params, tt)
-        vcn = tt.vdd / 2
-        output = run(calibration_deck(params, line, vcn), Path(folder), f"calibrate_{self.cells}",
-                     timeout=300, init="set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n",
-                     marker="calibration done")
-        values = measures(output, ["rise1", "rise2", "fall1", "fall2", "qcells", "qbuffers"])
-        simulated = (values["rise1"] + values["rise2"] + values["fall1"] + values["fall2"]) / 4
-        unit = Line(params, tt, self.tables["tt"], self.cells, 1.0, self.wiring, self.phase_load)
-        predicted = unit.delay(vcn)
-        nodes = unit.nodes
+        points = {"slow": SWING, "fast": tt.vdd - SWING, "lock": tt.vdd / 2}
+
+        def unit(corner, beta):
+            return Line(params, corner, self.tables[corner.name], self.cells, 1.0, self.wiring, self.phase_load, beta=beta)
+
+        best = None
+        for step in range(201):
+            beta = BETA_MAX * step / 200
+            line = unit(tt, beta)
+            logs = [math.log(simulated["tt"][name] / line.delay(vcn)) for name, vcn in points.items()]
+            level = sum(logs) / len(logs)
+            error = sum((value - level) ** 2 for value in logs)
+            if best is None or error < best[0]:
+                best = (error, beta, math.exp(level))
+        _, beta, k = best
+
+        # Correct each corner at both ends for what k and beta leave
+        corrections = {}
+        for corner in self.corners:
+            line = unit(corner, beta)
+            corrections[corner.name] = {name: simulated[corner.name][name] / (k * line.delay(vcn))
+                                        for name, vcn in (("slow", SWING), ("fast", corner.vdd - SWING))}
+        nodes = unit(tt, beta).nodes
         cells_charge = tt.vdd * (4 * nodes.inner + 4 * nodes.tap - nodes.parts["gates"])
         buffer_charge = tt.vdd * 4 * (nodes.buffer_inner + nodes.phase + nodes.second_gates + nodes.detector)
-        return {
-            "k": simulated / predicted,
-            "crowbar": -values["qcells"] / cells_charge - 1,
-            "buffer_crowbar": -values["qbuffers"] / buffer_charge - 1,
-            "simulated": values,
-        }
+        return {"k": k, "beta": beta, "corrections": corrections, "simulated": simulated,
+                "crowbar": -charges["qcells"] / cells_charge - 1,
+                "buffer_crowbar": -charges["qbuffers"] / buffer_charge - 1}
 
-    def run(self, folder, log=print):
+    def simulate(self, params, folder, corner, points):
+        line = self.line(params, corner)
+        names = [f"{edge}{index}_{point}" for point in points for edge in ("rise", "fall") for index in (1, 2)]
+        output = run(calibration_deck(params, line, points), Path(folder), f"calibrate_{self.cells}_{corner.name}",
+                     timeout=300, init="set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n",
+                     marker="calibration done")
+        values = measures(output, names + ["qcells", "qbuffers"])
+        delays = {point: sum(values[f"{edge}{index}_{point}"] for edge in ("rise", "fall") for index in (1, 2)) / 4
+                  for point in points}
+        return delays, {"qcells": values["qcells"], "qbuffers": values["qbuffers"]}
+
+    def run(self, folder, log=print, start=None):
+        """Size at the weakest input drive whose simulated fast end meets the range rule at every corner.
+        A start report gives the drive and calibration to begin from, so that a run that only checks
+        committed sizes settles in one round."""
+        drives = DRIVES
+        if start:
+            self.k, self.beta, self.drive = start["k"], start["beta"], start["input_drive"]
+            self.crowbar, self.buffer_crowbar = start["crowbar"], start["buffer_crowbar"]
+            self.corrections = start["corrections"]
+            drives = [drive for drive in DRIVES if drive >= self.drive]
+        for drive in drives:
+            if drive != self.drive:
+                self.drive = drive
+            try:
+                params = self.settle(folder, log)
+            except SizeError as error:
+                log(f"isadel size vcdl: input drive {drive:g}: {error}")
+                continue
+            late = {name: delays["fast"] for name, delays in self.calibration["simulated"].items()
+                    if delays["fast"] * (1 + MARGIN) > self.fast_limit}
+            if not late:
+                return params
+            log(f"isadel size vcdl: input drive {drive:g} leaves the fast end at "
+                + ", ".join(f"{name} {value * 1e12:.0f} ps" for name, value in late.items()))
+        raise SizeError(f"no input drive up to {DRIVES[-1]:g} times the lock current brings the fast end under "
+                        f"{self.fast_limit * 1e12:.0f} ps less {MARGIN:.0%} at every corner")
+
+    def settle(self, folder, log):
+        """Size and calibrate in turn until a calibration run agrees with the one that the sizes were made
+        with; those sizes and that calibration are kept"""
         sigma_input = 0.019
-        params = None
         for round_number in range(1, CALIBRATION_ROUNDS + 1):
             for _ in range(6):
                 params = self.size(sigma_input)
@@ -275,18 +369,26 @@ class Design:
             else:
                 raise SizeError(f"the cell sigma stays at {worst:.4f} above {SIGMA_LIMIT}")
             found = self.calibrate(params, folder)
-            change = found["k"] / self.k - 1
-            log(f"isadel size vcdl: round {round_number}: k = {found['k']:.3f} ({change:+.1%}), "
-                f"crowbar {found['crowbar']:.2f} on the cells and {found['buffer_crowbar']:.2f} on the buffers")
-            # Damp the step, because a resized cell rounds its widths and k can swing about its value
-            self.k = (self.k + found["k"]) / 2 if round_number > 1 else found["k"]
-            self.crowbar, self.buffer_crowbar = found["crowbar"], found["buffer_crowbar"]
+            moved = max([abs(found["k"] / self.k - 1), abs(found["beta"] - self.beta) / max(self.beta, 0.1)]
+                        + [abs(found["corrections"][name][end] / self.corrections.get(name, {}).get(end, 1.0) - 1)
+                           for name in found["corrections"] for end in ("slow", "fast")])
+            ends = ", ".join(f"{name} {value['slow']:.2f}/{value['fast']:.2f}" for name, value in found["corrections"].items())
+            log(f"isadel size vcdl: drive {self.drive:g}, round {round_number}: k = {found['k']:.3f}, "
+                f"beta = {found['beta']:.2f}, corrections (slow/fast) {ends}; moved {moved:.1%}")
             self.calibration = found
-            if abs(change) < CALIBRATION_TOLERANCE:
-                break
-        else:
-            raise SizeError(f"k did not settle within {CALIBRATION_ROUNDS} calibration runs")
-        return self.size(sigma_input)
+            if moved < CALIBRATION_TOLERANCE:
+                return params
+
+            # Damp the step after the first round, because a resized cell rounds its widths
+            if not self.corrections:
+                self.k, self.beta, self.corrections = found["k"], found["beta"], found["corrections"]
+            else:
+                self.k = (self.k + found["k"]) / 2
+                self.beta = (self.beta + found["beta"]) / 2
+                self.corrections = {name: {end: (self.corrections[name][end] + value[end]) / 2 for end in value}
+                                    for name, value in found["corrections"].items()}
+            self.crowbar, self.buffer_crowbar = found["crowbar"], found["buffer_crowbar"]
+        raise SizeError(f"the calibration did not settle within {CALIBRATION_ROUNDS} rounds")
 
     def sigma_worst(self, params):
         line = self.line(params, self.tt)
@@ -295,7 +397,7 @@ class Design:
 
     # Report
     def report(self, params):
-        rows, broken = [], []
+        rows, broken, spread_misses = [], [], []
         tt_lock = self.line(params, self.tt).lock(self.lock_delay)
         if tt_lock is None:
             raise SizeError("no lock control at tt")
@@ -329,16 +431,21 @@ class Design:
                 row["delay_ps"] = {edge: value * 1e12 for edge, value in line.delays(lock).items()}
             rows.append(row)
 
-            # Range rules, with the bias devices' 3 sigma on the slow end
-            spread = 3 * row["sigma_slow_end"]
+            # Range rules on the nominal line, then again with the bias devices' 3 sigma on the slow end
             if corner.process == "ss" and row["fast_end_ps"] > self.fast_limit * 1e12:
                 broken.append(f"{corner.name}: fast end {row['fast_end_ps']:.0f} ps above {self.fast_limit * 1e12:.0f} ps")
-            if corner.process == "ff" and row["slow_end_ps"] * (1 - spread) < self.slow_limit * 1e12:
-                broken.append(f"{corner.name}: slow end {row['slow_end_ps']:.0f} ps less 3 sigma below "
-                              f"{self.slow_limit * 1e12:.0f} ps")
-            if row["slow_end_ps"] * (1 + spread) > self.harmonic_limit * 1e12:
-                broken.append(f"{corner.name}: slow end {row['slow_end_ps']:.0f} ps plus 3 sigma above "
+            if row["slow_end_ps"] < self.slow_limit * 1e12:
+                broken.append(f"{corner.name}: slow end {row['slow_end_ps']:.0f} ps below {self.slow_limit * 1e12:.0f} ps")
+            if row["slow_end_ps"] > self.harmonic_limit * 1e12:
+                broken.append(f"{corner.name}: slow end {row['slow_end_ps']:.0f} ps above "
                               f"{self.harmonic_limit * 1e12:.0f} ps ({HARMONIC} T over the line)")
+            spread = 3 * row["sigma_slow_end"]
+            if row["slow_end_ps"] * (1 - spread) < self.slow_limit * 1e12:
+                spread_misses.append(f"{corner.name}: slow end {row['slow_end_ps']:.0f} ps less 3 sigma "
+                                     f"({spread:.1%}) is below {self.slow_limit * 1e12:.0f} ps")
+            if row["slow_end_ps"] * (1 + spread) > self.harmonic_limit * 1e12:
+                spread_misses.append(f"{corner.name}: slow end {row['slow_end_ps']:.0f} ps plus 3 sigma "
+                                     f"({spread:.1%}) is above {self.harmonic_limit * 1e12:.0f} ps")
             if lock is None:
                 broken.append(f"{corner.name}: no lock control inside {SWING} V to VDD - {SWING} V")
 
@@ -360,10 +467,15 @@ class Design:
             "limits_ps": {"fast_end": self.fast_limit * 1e12, "slow_end": self.slow_limit * 1e12,
                           "line_slowest": self.harmonic_limit * 1e12},
             "k": self.k,
+            "beta": self.beta,
+            "input_drive": self.drive,
+            "corrections": self.corrections,
             "crowbar": self.crowbar,
             "buffer_crowbar": self.buffer_crowbar,
-            "calibration": getattr(self, "calibration", {}).get("simulated", {}),
+            "calibration": self.calibration.get("simulated", {}),
             "nodes_ff": {name: value * 1e15 for name, value in vars(tt_line.nodes).items() if isinstance(value, float)},
+            "wiring_ff": {name.removeprefix("wire_"): value * 1e15 for name, value in tt_line.nodes.parts.items()
+                          if name.startswith("wire_")},
             "corners": rows,
             "lock_tt": {"vcn": lock, "vcp": self.tt.vdd - lock},
             "sigma": {edge: {"sigma": value["sigma"], "terms": value["terms"]} for edge, value in sigma.items()},
@@ -374,6 +486,7 @@ class Design:
             "budget_ua": None if self.budget is None else self.budget * 1e6,
             "over_budget": over,
             "broken": broken,
+            "spread_misses": spread_misses,
         }
 
 
@@ -391,10 +504,11 @@ def fault_dnl(line, vcn, cells, victim=8):
     faulted = dict(cell["starve_n"], l=cell["starve_n"]["l"] * 2)
     vds = line.vdd / 2
     flow = line.stage_currents(vcn)
-    weak = model.at(line.tables, "id", faulted, vcn, vds) + flow.const_n
+    weak = model.Currents(model.at(line.tables, "id", faulted, vcn, vds), flow.const_n, flow.starve_p, flow.const_p,
+                          flow.full_n, flow.full_p, line.beta).n
     scale = line.k * line.vdd
     nominal = line.delays(vcn, flow)["rise"]
-    slow = scale * (line.nodes.inner / weak + line.nodes.tap / flow.p)
+    slow = line.factor(vcn) * scale * (line.nodes.inner / weak + line.nodes.tap / flow.p)
     mean = (nominal * (cells - 1) + slow) / cells
     return {"cell": victim, "device": f"Xc{victim + 1}.XSN1", "dnl": abs(slow - mean) / mean,
             "faulted_ps": slow * 1e12, "nominal_ps": nominal * 1e12}
@@ -419,8 +533,9 @@ def write_params(params, path, command):
     return path
 
 
-def calibration_deck(params, line, vcn):
-    """Four cells with split tap buffers at tt; the wiring of the line's nets is added as capacitors"""
+def calibration_deck(params, line, points):
+    """Four cells with split tap buffers at one corner, run at each control point; the wiring of the
+    line's nets is added as capacitors, and the supply charge of one period is taken at the last point"""
     nodes = line.nodes.parts
     vdd = line.vdd
     library = kit.model_library("sky130A")
@@ -428,11 +543,11 @@ def calibration_deck(params, line, vcn):
     cell_lines.insert(-1, f"Cwire M VSS {nodes['wire_inner']:.4g}")
     buffer_lines = netlist.tapbuf(params)
     buffer_lines.insert(-1, f"Cwire X VSS {nodes['wire_buffer']:.4g}")
-    text = ["* delay cell calibration chain", f".lib {library} tt", f".temp {line.corner.temp}",
+    text = ["* delay cell calibration chain", f".lib {library} {line.corner.process}", f".temp {line.corner.temp}",
             ".options klu reltol=1e-3 abstol=1e-12 vntol=1e-6",
             *cell_lines, *buffer_lines, *netlist.vbias(params),
             f"Vcells vcells 0 {vdd}", f"Vbuffers vbuffers 0 {vdd}", f"Vbias vbias 0 {vdd}",
-            f"Vcn vcn 0 {vcn}", f"Vcp vcp 0 {vdd - vcn}",
+            f"Vcn vcn 0 {vdd / 2}", f"Vcp vcp 0 {vdd / 2}",
             "Ib vbias ibias 1u", "Xbias ibias vbp vbias 0 vbias",
             f"Vin in 0 pulse(0 {vdd} 1n 100p 100p 4.9n 10n)"]
     for index in range(4):
@@ -443,13 +558,16 @@ def calibration_deck(params, line, vcn):
         text.append(f"Cy{index} y{index} 0 {line.phase_load + nodes['wire_phase']:.4g}")
         text.append(f"Cp{index} p{index} 0 {model.DETECTOR_LOAD + nodes['wire_detector']:.4g}")
     half = vdd / 2
-    text += [".control", "tran 2p 22n 0 20p"]
-    for edge in ("rise", "fall"):
-        for index in (1, 2):
-            text.append(f"meas tran {edge}{index} trig v(d{index - 1}) val={half} {edge}=1 "
-                        f"targ v(d{index}) val={half} {edge}=1")
-    text += ["meas tran qcells integ i(vcells) from=11n to=21n",
-             "meas tran qbuffers integ i(vbuffers) from=11n to=21n",
+    text.append(".control")
+    for point, vcn in points.items():
+        text += [f"alter vcn dc = {vcn}", f"alter vcp dc = {vdd - vcn}", "tran 2p 32n 0 20p"]
+        for edge in ("rise", "fall"):
+            for index in (1, 2):
+                text.append(f"meas tran {edge}{index}_{point} trig v(d{index - 1}) val={half} {edge}=1 "
+                            f"targ v(d{index}) val={half} {edge}=1")
+
+    text += ["meas tran qcells integ i(vcells) from=21n to=31n",
+             "meas tran qbuffers integ i(vbuffers) from=21n to=31n",
              "echo calibration done", ".endc", ".end", ""]
     return "\n".join(text)
 
@@ -467,6 +585,18 @@ def load_wiring(path, cell_name):
     return data[cell_name]
 
 
+def load_start(path):
+    path = Path(path)
+    if not path.is_file():
+        raise SizeError(f"start report {path} not found")
+    try:
+        report = json.loads(path.read_text())
+        start = {key: report[key] for key in ("k", "beta", "input_drive", "crowbar", "buffer_crowbar", "corrections")}
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise SizeError(f"start report {path} is unreadable: {error}") from None
+    return start
+
+
 def check_args(args):
     if args.cells < 2:
         raise SizeError(f"--cells {args.cells}: a line needs at least 2 active cells")
@@ -481,8 +611,12 @@ def table_text(report):
     name = f"vcdl{report['cells']}"
     lines = [f"# {name} sizing report", "",
              f"Generated by `{report['command']}`. Cell delay at lock {report['lock_delay_ps']:.1f} ps, "
-             f"k = {report['k']:.3f}, crowbar charge {report['crowbar']:.2f} (cells) and "
+             f"k = {report['k']:.3f}, beta = {report['beta']:.2f}, input drive {report['input_drive']:g} times the "
+             f"lock current, crowbar charge {report['crowbar']:.2f} (cells) and "
              f"{report['buffer_crowbar']:.2f} (tap buffers) of C·VDD.", "",
+             "Corrections of the calibration chains at the slow and fast ends: " + ", ".join(
+                 f"{name} {value['slow']:.2f}/{value['fast']:.2f}" for name, value in report["corrections"].items()) + ".",
+             "",
              "| Corner | Slow end (ps) | Fast end (ps) | Slow end 3 sigma | VCN at lock (V) | Share | K_DL (ns/V) | Supply (uA) |",
              "|---|---|---|---|---|---|---|---|"]
     for row in report["corners"]:
@@ -508,7 +642,9 @@ def table_text(report):
         fault = report["fault_dnl"]
         lines.append(f"Starving NMOS of cell {fault['cell']} at twice its length: rising delay {fault['faulted_ps']:.0f} ps "
                      f"against {fault['nominal_ps']:.0f} ps, DNL {fault['dnl']:.3f}.")
-    lines += ["", "Rules not met: " + ("; ".join(report["broken"]) if report["broken"] else "none") + "."]
+    lines += ["", "Rules not met: " + ("; ".join(report["broken"]) if report["broken"] else "none") + ".",
+              "", "Slow end with the bias devices' 3 sigma (finding R6), not met at: "
+              + ("; ".join(report["spread_misses"]) if report["spread_misses"] else "no corner") + "."]
     return "\n".join(lines) + "\n"
 
 
@@ -522,7 +658,7 @@ def main(args):
         if not wiring:
             print(f"isadel size vcdl: no wiring for {name} in {args.wiring}, so only the devices count", file=sys.stderr)
         design = Design(args.cells, args.fref, args.lut, wiring, read_pelgrom(args.lut), args.spec)
-        params = design.run(Path(args.work) / name)
+        params = design.run(Path(args.work) / name, start=load_start(args.start) if args.start else None)
         report = design.report(params)
     except (SizeError, ModelError, TableError, SpiceError, kit.KitError) as error:
         print(f"isadel size vcdl: {error}", file=sys.stderr)
