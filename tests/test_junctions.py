@@ -90,7 +90,7 @@ def test_netlist_matches_drawn_device(group, role):
 
 
 def test_layout_constant_moves_netlist(monkeypatch):
-    entry = SIZES["cell"]["starve_n"]
+    entry = dict(SIZES["cell"]["starve_n"], w=2.0, l=0.5, nf=2)
     before = geometry.junctions(entry["w"], entry["l"], entry["nf"])
     monkeypatch.setattr(tech, "SD_EXTRA", tech.SD_EXTRA + 100)
     after = geometry.junctions(entry["w"], entry["l"], entry["nf"])

@@ -27,7 +27,10 @@ def cli(*args, cwd=ROOT):
     return subprocess.run(command, cwd=cwd, capture_output=True, text=True, timeout=120)
 
 
-def subcircuits(text):
+def subcircuits(text, line=None):
+    """Subcircuits by name, with the line's own prefix taken off its cells when the line is given"""
+    if line:
+        text = re.sub(rf"\b{line}_(\w+)", r"\1", text)
     found = {}
     for match in re.finditer(r"^\.subckt (\S+) ([^\n]*)\n(.*?)^\.ends \1$", text, re.MULTILINE | re.DOTALL):
         body = [line for line in match.group(3).splitlines() if line.strip()]
@@ -54,7 +57,7 @@ def built(tmp_path_factory):
     done = cli("vcdl16", "vcdl15", "--params", CASES / "valid.yaml", "--out", out)
     assert done.returncode == 0, done.stderr
     sizes = parameters.load(CASES / "valid.yaml")
-    return {name: subcircuits((out / f"{name}.spice").read_text()) for name in LINES}, out, sizes
+    return {name: subcircuits((out / f"{name}.spice").read_text(), name) for name in LINES}, out, sizes
 
 
 def test_first_line_names_the_command(built):
@@ -69,7 +72,16 @@ def test_each_subcircuit_once(built, name):
     text = (built[1] / f"{name}.spice").read_text()
     counts = Counter(re.findall(r"^\.subckt (\S+)", text, re.MULTILINE))
     print(f"{name}: {dict(counts)}")
-    assert counts == {"dcell": 1, "tapbuf": 1, LOADS[name]: 1, "vbias": 1, name: 1}
+    assert counts == {f"{name}_dcell": 1, f"{name}_tapbuf": 1, f"{name}_{LOADS[name]}": 1, f"{name}_vbias": 1,
+                      name: 1}
+
+
+def test_lines_share_no_subcircuit(built):
+    # Both lines sit in one deck on the bench, and ngspice keeps only the first of two equal names
+    names = [set(re.findall(r"^\.subckt (\S+)", (built[1] / f"{name}.spice").read_text(), re.MULTILINE))
+             for name in LINES]
+    print(f"shared subcircuits: {sorted(names[0] & names[1])}")
+    assert not names[0] & names[1]
 
 
 @pytest.mark.parametrize("name", LINES)
