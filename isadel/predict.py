@@ -32,6 +32,12 @@ DONE = "isadel-predict-done"
 PREFIX = "isadel:predict:"
 WIRING_NETS = ("inner", "tap", "buffer", "phase", "detector")
 
+# Source nodes of the cells; a report gives either all four or none
+SOURCE_NETS = ("source_n1", "source_n2", "source_p1", "source_p2")
+
+# Nodes inside a cell, by wiring net
+CELL_NODES = {"inner": "m", "source_n1": "sn1", "source_n2": "sn2", "source_p1": "sp1", "source_p2": "sp2"}
+
 # Devices of the first inverter of a cell, by role
 LONE = {"starve_n": "XSN1", "starve_p": "XSP1", "const_n": "XCN1", "const_p": "XCP1"}
 
@@ -217,10 +223,14 @@ def wiring_of(data, path):
     found = pick(data, "wiring_ff", path)
     if not isinstance(found, dict):
         raise InputError(f"{path}: field wiring_ff is {found!r}, not a table of nets")
-    unknown = sorted(set(found) - set(WIRING_NETS))
+    unknown = sorted(set(found) - set(WIRING_NETS) - set(SOURCE_NETS))
     if unknown:
         raise InputError(f"{path}: wiring_ff has net {', '.join(unknown)}, which the testbench cannot place")
-    wiring = {net: figure(data, f"wiring_ff.{net}", path) for net in WIRING_NETS}
+    sources = [net for net in SOURCE_NETS if net in found]
+    if sources and len(sources) != len(SOURCE_NETS):
+        missing = sorted(set(SOURCE_NETS) - set(sources))
+        raise InputError(f"{path}: wiring_ff gives {', '.join(sources)} but not {', '.join(missing)}")
+    wiring = {net: figure(data, f"wiring_ff.{net}", path) for net in (*WIRING_NETS, *sources)}
     negative = [net for net, value in wiring.items() if value < 0]
     if negative:
         raise InputError(f"{path}: wiring_ff.{negative[0]} is negative")
@@ -318,8 +328,9 @@ def farads(femto):
 
 
 def wire_loads(layout, cells, wiring):
-    """The report's wiring as capacitors on the line's nets: the inner node M of every cell, every cell
-    output D<k>, the inner node X of every tap buffer, and the TAP and PD outputs"""
+    """The report's wiring as capacitors on the line's nets: the inner node M (and, where the report gives
+    them, the source nodes) of every cell, every cell output D<k>, the inner node X of every tap buffer,
+    and the TAP and PD outputs"""
     name = f"vcdl{cells}"
     if sorted(layout.cells) != list(range(cells + 2)):
         raise InputError(f"{name} has cells {sorted(layout.cells)}, not Xc0 to Xc{cells + 1}")
@@ -329,20 +340,23 @@ def wire_loads(layout, cells, wiring):
     for index, (model_name, nodes) in sorted(layout.cells.items()):
         if f"d{index}" not in nodes:
             raise InputError(f"{name}: cell Xc{index} does not drive D{index}")
-        if "m" not in layout.inner[model_name]:
-            raise InputError(f"{name}: {model_name} has no inner node M")
-        loads.append(f"Cwm{index} x1.xc{index}.m 0 {farads(wiring['inner'])}")
+        for net, node in CELL_NODES.items():
+            if net not in wiring:
+                continue
+            if node not in layout.inner[model_name]:
+                raise InputError(f"{name}: {model_name} has no inner node {node.upper()}")
+            loads.append(f"Cw{node}_{index} x1.xc{index}.{node} 0 {farads(wiring[net])}")
 
     # Give the last dummy's output half the tap wiring, because the model counts it so
     for index in range(cells + 2):
         share = 0.5 if index == cells + 1 else 1.0
-        loads.append(f"Cwd{index} x1.d{index} 0 {farads(share * wiring['tap'])}")
+        loads.append(f"Cwd_{index} x1.d{index} 0 {farads(share * wiring['tap'])}")
     for index, (model_name, nodes) in sorted(layout.buffers.items()):
         if f"d{index}" not in nodes:
             raise InputError(f"{name}: tap buffer Xb{index} does not sit on D{index}")
         if "x" not in layout.inner[model_name]:
             raise InputError(f"{name}: {model_name} has no inner node X")
-        loads.append(f"Cwx{index} x1.xb{index}.x 0 {farads(wiring['buffer'])}")
+        loads.append(f"Cwx_{index} x1.xb{index}.x 0 {farads(wiring['buffer'])}")
     for port in layout.ports:
         net = port.lower()
         if re.fullmatch(r"tap\d+", net):
@@ -614,9 +628,9 @@ def read_probe(path, line):
         raise InputError(f"{path} is not valid JSON: {error}") from None
     if pick(data, "netlist_sha1", path) != digest(line.netlist):
         raise InputError(f"{path} was made from another netlist than {line.source}; run tools/vcdl_probe.py again")
-    wiring = wiring_of(data, path)
-    if any(not math.isclose(wiring[net], line.report["wiring"][net], rel_tol=1e-9, abs_tol=1e-12)
-           for net in WIRING_NETS):
+    wiring, wanted = wiring_of(data, path), line.report["wiring"]
+    if set(wiring) != set(wanted) or any(not math.isclose(wiring[net], wanted[net], rel_tol=1e-9, abs_tol=1e-12)
+                                         for net in wanted):
         raise InputError(f"{path} was run with other wiring than the sizing report; run tools/vcdl_probe.py again")
     line.montecarlo = {"rise": figure(data, "sigma.rise", path), "fall": figure(data, "sigma.fall", path),
                        "slow_end": figure(data, "slow_end.relative_sigma", path),
@@ -711,8 +725,12 @@ def wiring_table(line):
     wiring = line.report["wiring"]
     taps = [port.upper() for port in layout.ports if re.fullmatch(r"TAP\d+", port.upper())]
     detectors = [port.upper() for port in layout.ports if re.fullmatch(r"PD\d+", port.upper())]
-    return [
-        ("Inner node M of every cell", span([f"x1.xc{index}.m" for index in sorted(layout.cells)]), wiring["inner"]),
+    cells = sorted(layout.cells)
+    rows = [("Inner node M of every cell", span([f"x1.xc{index}.m" for index in cells]), wiring["inner"])]
+    rows += [(f"Source node {CELL_NODES[net].upper()} of every cell",
+              span([f"x1.xc{index}.{CELL_NODES[net]}" for index in cells]), wiring[net])
+             for net in SOURCE_NETS if net in wiring]
+    return rows + [
         ("Cell outputs", span([f"x1.d{index}" for index in range(last)]) + f", half on x1.d{last}", wiring["tap"]),
         ("Inner node X of every tap buffer", span([f"x1.xb{index}.x" for index in sorted(layout.buffers)]),
          wiring["buffer"]),

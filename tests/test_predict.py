@@ -262,12 +262,29 @@ def test_wiring_lands_on_line_nets():
     found = wire_lines(case_deck())
     print("\n".join(found))
     assert found == sorted([
-        "Cwm0 x1.xc0.m 0 4.364e-15", "Cwm1 x1.xc1.m 0 4.364e-15", "Cwm2 x1.xc2.m 0 4.364e-15",
-        "Cwm3 x1.xc3.m 0 4.364e-15",
-        "Cwd0 x1.d0 0 4.756e-15", "Cwd1 x1.d1 0 4.756e-15", "Cwd2 x1.d2 0 4.756e-15", "Cwd3 x1.d3 0 2.378e-15",
-        "Cwx0 x1.xb0.x 0 1.47e-15", "Cwx1 x1.xb1.x 0 1.47e-15", "Cwx2 x1.xb2.x 0 1.47e-15",
+        "Cwm_0 x1.xc0.m 0 4.364e-15", "Cwm_1 x1.xc1.m 0 4.364e-15", "Cwm_2 x1.xc2.m 0 4.364e-15",
+        "Cwm_3 x1.xc3.m 0 4.364e-15",
+        "Cwd_0 x1.d0 0 4.756e-15", "Cwd_1 x1.d1 0 4.756e-15", "Cwd_2 x1.d2 0 4.756e-15", "Cwd_3 x1.d3 0 2.378e-15",
+        "Cwx_0 x1.xb0.x 0 1.47e-15", "Cwx_1 x1.xb1.x 0 1.47e-15", "Cwx_2 x1.xb2.x 0 1.47e-15",
         "Cwtap0 tap0 0 1.288e-15", "Cwtap1 tap1 0 1.288e-15", "Cwtap2 tap2 0 1.288e-15",
         "Cwpd0 pd0 0 1.3985e-14", "Cwpd2 pd2 0 1.3985e-14"])
+
+
+def test_source_wiring_lands_on_every_cell():
+    wiring = {**WIRING, "source_n1": 4.855, "source_n2": 4.766, "source_p1": 5.1, "source_p2": 5.0}
+    found = [line for line in wire_lines(case_deck(wiring=wiring)) if line.startswith("Cws")]
+    print("\n".join(found))
+    assert len(found) == 4 * 4
+    assert "Cwsn1_0 x1.xc0.sn1 0 4.855e-15" in found and "Cwsp2_3 x1.xc3.sp2 0 5e-15" in found
+
+
+def test_source_wiring_on_cell_without_the_node_fails(tmp_path):
+    wiring = {**WIRING, "source_n1": 4.855, "source_n2": 4.766, "source_p1": 5.1, "source_p2": 5.0}
+    netlist = tmp_path / "vcdl2.spice"
+    netlist.write_text(rename((CASES / "vcdl2.spice").read_text(), "vcdl2_dcell", "SP2", "S2"))
+    print("placing source wiring on a cell whose node SP2 is named S2")
+    with pytest.raises(predict.InputError, match="no inner node SP2"):
+        case_deck(netlist, wiring)
 
 
 def test_report_wiring_read():
@@ -291,6 +308,7 @@ def test_report_wiring_missing_or_garbled_fails(case, message):
     (lambda data: data["wiring_ff"].update(inner=None), "wiring_ff.inner is missing"),
     (lambda data: data["wiring_ff"].update(phase=True), "wiring_ff.phase is True"),
     (lambda data: data.update(wiring_ff=[4.364, 4.756]), "not a table of nets"),
+    (lambda data: data["wiring_ff"].update(source_n1=4.855, source_p1=5.1), "but not source_n2, source_p2"),
 ])
 def test_report_wiring_refusals(tmp_path, change, message):
     data = json.loads((CASES / "report_vcdl16.json").read_text())

@@ -135,7 +135,7 @@ def test_every_sample_deck_carries_the_wiring(tmp_path):
     for _, _, deck, _ in batch:
         wires = [line for line in deck.splitlines() if line.startswith("Cw")]
         assert len(wires) == 4 + 4 + 3 + 3 + 2
-        assert "Cwm3 x1.xc3.m 0 4.364e-15" in wires and "Cwx1 x1.xb1.x 0 1.47e-15" in wires
+        assert "Cwm_3 x1.xc3.m 0 4.364e-15" in wires and "Cwx_1 x1.xb1.x 0 1.47e-15" in wires
         assert "Cwpd2 pd2 0 1.3985e-14" in wires
 
 

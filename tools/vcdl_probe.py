@@ -125,6 +125,12 @@ def read(results, points, cells, vdd, work):
     return samples
 
 
+def sources(wiring):
+    found = [f"{wiring[net]:.4g} fF on {predict.CELL_NODES[net].upper()}" for net in predict.SOURCE_NETS
+             if net in wiring]
+    return f" The source nodes of every cell carry {', '.join(found)}." if found else ""
+
+
 def markdown(name, result, command):
     slow, sigma, supply, top = result["slow_end"], result["sigma"], result["supply_ua"], result["worst_dnl"]
     tau, wiring = result["tau_mean_ps"], result["wiring_ff"]
@@ -142,7 +148,7 @@ def markdown(name, result, command):
         f"{result['lock_delay_ps']:.0f} ps. The wiring is {wiring['inner']:.4g} fF on the inner node M of every "
         f"cell, {wiring['tap']:.4g} fF on every cell output (half on the last dummy's), "
         f"{wiring['buffer']:.4g} fF on the inner node X of every tap buffer, {wiring['phase']:.4g} fF on every "
-        f"TAP output and {wiring['detector']:.4g} fF on every PD output.", "",
+        f"TAP output and {wiring['detector']:.4g} fF on every PD output." + sources(wiring), "",
         "| Figure | Value |", "|---|---|",
         f"| Worst DNL over the samples | {top['dnl']:.4f} (seed {top['seed']}, {top['edge']}) |",
         f"| Sigma of the relative cell delay, rising | {sigma['rise']:.2%} |",
