@@ -27,8 +27,10 @@ size-%: setup
 	$(BIN)/python -m isadel.cli size vcdl --cells $* --dummies 2 --fref 100e6 --start reports/size_vcdl$*.json \
 		--params-out build/size --netlist-out build/size --report-out build/size --work build/size/runs
 
-size-cold: setup
-	$(foreach cells,16 15,$(BIN)/python -m isadel.cli size vcdl --cells $(cells) --dummies 2 --fref 100e6 &&) true
+size-cold: size-cold-16 size-cold-15
+
+size-cold-%: setup
+	$(BIN)/python -m isadel.cli size vcdl --cells $* --dummies 2 --fref 100e6
 
 # Run the package from the tree with -m, so that a patched copy of the project runs its own code
 netlists: setup

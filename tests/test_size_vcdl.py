@@ -49,6 +49,8 @@ def wires(cells):
     lines = []
     for index in range(cells + 2):
         lines.append(f"Cwi{index} x1.xc{index}.m 0 {parts['wire_inner']:.4g}")
+        for node in ("sn1", "sn2", "sp1", "sp2"):
+            lines.append(f"Cw{node}{index} x1.xc{index}.{node} 0 {parts['wire_source_' + node[1:]]:.4g}")
         lines.append(f"Cwt{index} x1.d{index} 0 {parts['wire_tap']:.4g}")
     for index in buffered:
         lines.append(f"Cwb{index} x1.xb{index}.x 0 {parts['wire_buffer']:.4g}")

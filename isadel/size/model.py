@@ -148,6 +148,7 @@ def nodes(tables, params, vdd, wiring, cells, phase_load):
         "buffer": wire(wiring, "buffer"),
         "phase": wire(wiring, "phase"),
         "detector": wire(wiring, "detector"),
+        **{f"source_{side}": wire(wiring, f"source_{side}", active) for side in ("n1", "n2", "p1", "p2")},
     }
     return Nodes(
         inner=drains + gates + wires["inner"],
@@ -252,12 +253,17 @@ class Line:
         return self.delays(vcn, currents(self.tables, self.params, self.vdd, vcn, vcp, self.bias, self.beta))
 
     def factor(self, vcn):
-        """Correction from the calibration runs at this corner, linear in VCN between the two ends"""
+        """Correction from the calibration runs at this corner, piecewise linear in VCN through the slow
+        end, the middle of the swing and the fast end"""
         if not self.correction:
             return 1.0
-        low, high = SWING, self.vdd - SWING
-        place = min(1.0, max(0.0, (vcn - low) / (high - low)))
-        return self.correction["slow"] + (self.correction["fast"] - self.correction["slow"]) * place
+        knots = ((SWING, self.correction["slow"]), (self.vdd / 2, self.correction["lock"]),
+                 (self.vdd - SWING, self.correction["fast"]))
+        vcn = min(knots[-1][0], max(knots[0][0], vcn))
+        for (low, first), (high, second) in zip(knots, knots[1:]):
+            if vcn <= high:
+                return first + (second - first) * (vcn - low) / (high - low)
+        return knots[-1][1]
 
     def delays(self, vcn, flow=None):
         """Rising and falling cell delay at VCN, with VCP = VDD - VCN"""

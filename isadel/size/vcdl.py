@@ -37,14 +37,23 @@ BUFFER = {
     "inv2_n": (0.42, 0.15), "inv2_p": (0.42, 0.35),
 }
 
-# Margins of the model: the range rules hold with this much to spare besides the bias devices' 3 sigma
+# Margin of the range rules. The extracted lines run slower than the calibration chain, which carries the
+# wiring as lumped capacitors; extracted over chain was 1.02 to 1.12, mean 1.07, over the 15 points
+# (5 corners, slow end, middle and fast end) of the sizes of commit d730a85, so predictions take 1.07.
 MARGIN = 0.03
+EXTRACTION = 1.07
+
+# The starving devices are sized at the middle of the control (LOCK_VCN) for a cell delay of MID_SPEED
+# times the faster line's lock delay, so that the fast end keeps the starving devices' extra current.
+# Both lines of the pair get the same cell; each locks a little below the middle of the swing.
+LOCK_VCN = 0.6
+MID_SPEED = 0.88
 CALIBRATION_ROUNDS = 6
 CALIBRATION_TOLERANCE = 0.03
 BETA_MAX = 8.0
 
 # Input drive, the fully-on current of each input device over the stage's effective current at lock
-DRIVES = (3.0, 4.0, 5.0, 6.0, 8.0, 10.0, 12.0)
+DRIVES = (8.0, 10.0, 12.0, 14.0, 16.0)
 
 
 class SizeError(Exception):
@@ -138,6 +147,7 @@ class Design:
         self.fref = fref
         self.period = 1 / fref
         self.lock_delay = self.period / cells
+        self.sizing_delay = MID_SPEED * self.period / max(PAIR)
         self.corners = corners(spec)
         self.tables = {corner.name: Tables.load(folder, corner) for corner in self.corners}
         self.wiring = wiring
@@ -147,7 +157,7 @@ class Design:
         self.fast_limit = RANGE[0] * self.period / max(PAIR)
         self.slow_limit = RANGE[1] * self.period / min(PAIR)
         self.harmonic_limit = HARMONIC * self.period / cells
-        self.k, self.beta, self.crowbar, self.buffer_crowbar = 0.5, 1.0, 0.15, 0.1
+        self.k, self.beta, self.crowbar, self.buffer_crowbar = 0.25, 5.0, 0.15, 0.05
         self.corrections = {}
         self.drive = DRIVES[0]
         self.calibration = {}
@@ -192,7 +202,7 @@ class Design:
         for _ in range(12):
             for _ in range(4):
                 line = self.line(params, tt)
-                target = drive * self.k * vdd * (line.nodes.inner + line.nodes.tap) / self.lock_delay
+                target = drive * self.k * vdd * (line.nodes.inner + line.nodes.tap) / self.sizing_delay
                 params["cell"]["input_n"], params["cell"]["input_p"] = input_devices(
                     self.pelgrom, tables, vdd, sigma_input, {"n": target, "p": target})
                 self.place(params, slow_target)
@@ -208,7 +218,7 @@ class Design:
         return params
 
     def place(self, params, slow_target):
-        """Constant devices for the slow end at tt, starving devices for the lock delay at mid control"""
+        """Constant devices for the slow end at tt, starving devices for the sizing delay at VCN = LOCK_VCN"""
         tt = self.tt
         vdd = tt.vdd
         tables = self.tables["tt"]
@@ -234,8 +244,8 @@ class Design:
             tables.p, CONST_L["p"], line.bias.vsg_p, vdd / 2, const["p"]), CONST_L["p"])
 
         line = self.line(params, tt)
-        flow = line.stage_currents(vdd / 2)
-        effective = scale * line.factor(vdd / 2) / self.lock_delay
+        flow = line.stage_currents(LOCK_VCN)
+        effective = scale * line.factor(LOCK_VCN) / self.sizing_delay
         starve = {}
         for side, full, constant in (("n", flow.full_n, flow.const_n), ("p", flow.full_p, flow.const_p)):
             source = model.source_for(effective, full, self.beta)
@@ -243,11 +253,11 @@ class Design:
                 raise SizeError(f"the {side} input device cannot pass the lock point's {effective * 1e6:.1f} uA")
             starve[side] = source - constant
         if min(starve.values()) <= 0:
-            raise SizeError(f"a cell delay of {self.lock_delay * 1e12:.1f} ps lies beyond the slow end at tt")
+            raise SizeError(f"a cell delay of {self.sizing_delay * 1e12:.1f} ps lies beyond the slow end at tt")
         cell["starve_n"] = fingers(parameters.NFET, width_for_current(
-            tables.n, STARVE_L, vdd / 2, vdd / 2, starve["n"]), STARVE_L)
+            tables.n, STARVE_L, LOCK_VCN, vdd / 2, starve["n"]), STARVE_L)
         cell["starve_p"] = fingers(parameters.PFET, width_for_current(
-            tables.p, STARVE_L, vdd / 2, vdd / 2, starve["p"]), STARVE_L)
+            tables.p, STARVE_L, LOCK_VCN, vdd / 2, starve["p"]), STARVE_L)
 
     def slow_window(self, params, spread=False):
         """Worst ratios of the slow end to its upper and lower limits, with the margin and, if asked, the
@@ -274,12 +284,7 @@ class Design:
     # Calibration against simulated chains at every corner
     def calibrate(self, params, folder):
         """k and beta from the tt runs, then each corner's correction at both ends of the control"""
-        jobs = []
-        for corner in self.corners:
-            points = {"slow": SWING, "fast": corner.vdd - SWING}
-            if corner.name == "tt":
-                points["lock"] = corner.vdd / 2
-            jobs.append((corner, points))
+        jobs = [(corner, {"slow": SWING, "fast": corner.vdd - SWING, "lock": corner.vdd / 2}) for corner in self.corners]
         workers = max(1, min(len(jobs), len(os.sched_getaffinity(0))))
         with ThreadPoolExecutor(max_workers=workers) as pool:
             results = list(pool.map(lambda job: self.simulate(params, folder, *job), jobs))
@@ -308,8 +313,8 @@ class Design:
         corrections = {}
         for corner in self.corners:
             line = unit(corner, beta)
-            corrections[corner.name] = {name: simulated[corner.name][name] / (k * line.delay(vcn))
-                                        for name, vcn in (("slow", SWING), ("fast", corner.vdd - SWING))}
+            corrections[corner.name] = {name: EXTRACTION * simulated[corner.name][name] / (k * line.delay(vcn)) for name, vcn in
+                                        (("slow", SWING), ("lock", corner.vdd / 2), ("fast", corner.vdd - SWING))}
         nodes = unit(tt, beta).nodes
         cells_charge = tt.vdd * (4 * nodes.inner + 4 * nodes.tap - nodes.parts["gates"])
         buffer_charge = tt.vdd * 4 * (nodes.buffer_inner + nodes.phase + nodes.second_gates + nodes.detector)
@@ -339,15 +344,16 @@ class Design:
             self.corrections = start["corrections"]
             drives = [drive for drive in DRIVES if drive >= self.drive]
         for drive in drives:
-            if drive != self.drive:
-                self.drive = drive
+            self.drive = drive
+            saved = (self.k, self.beta, self.crowbar, self.buffer_crowbar, self.corrections)
             try:
                 params = self.settle(folder, log)
             except SizeError as error:
                 log(f"isadel size vcdl: input drive {drive:g}: {error}")
+                self.k, self.beta, self.crowbar, self.buffer_crowbar, self.corrections = saved
                 continue
-            late = {name: delays["fast"] for name, delays in self.calibration["simulated"].items()
-                    if delays["fast"] * (1 + MARGIN) > self.fast_limit}
+            late = {name: EXTRACTION * delays["fast"] for name, delays in self.calibration["simulated"].items()
+                    if EXTRACTION * delays["fast"] * (1 + MARGIN) > self.fast_limit}
             if not late:
                 return params
             log(f"isadel size vcdl: input drive {drive:g} leaves the fast end at "
@@ -371,10 +377,11 @@ class Design:
             found = self.calibrate(params, folder)
             moved = max([abs(found["k"] / self.k - 1), abs(found["beta"] - self.beta) / max(self.beta, 0.1)]
                         + [abs(found["corrections"][name][end] / self.corrections.get(name, {}).get(end, 1.0) - 1)
-                           for name in found["corrections"] for end in ("slow", "fast")])
-            ends = ", ".join(f"{name} {value['slow']:.2f}/{value['fast']:.2f}" for name, value in found["corrections"].items())
+                           for name in found["corrections"] for end in ("slow", "lock", "fast")])
+            ends = ", ".join(f"{name} {value['slow']:.2f}/{value['lock']:.2f}/{value['fast']:.2f}"
+                             for name, value in found["corrections"].items())
             log(f"isadel size vcdl: drive {self.drive:g}, round {round_number}: k = {found['k']:.3f}, "
-                f"beta = {found['beta']:.2f}, corrections (slow/fast) {ends}; moved {moved:.1%}")
+                f"beta = {found['beta']:.2f}, corrections (slow/middle/fast) {ends}; moved {moved:.1%}")
             self.calibration = found
             if moved < CALIBRATION_TOLERANCE:
                 return params
@@ -392,7 +399,7 @@ class Design:
 
     def sigma_worst(self, params):
         line = self.line(params, self.tt)
-        sigma = model.sigma_cell(line, self.pelgrom, self.tt.vdd / 2)
+        sigma = model.sigma_cell(line, self.pelgrom, LOCK_VCN)
         return max(edge["sigma"] for edge in sigma.values())
 
     # Report
@@ -541,6 +548,11 @@ def calibration_deck(params, line, points):
     library = kit.model_library("sky130A")
     cell_lines = netlist.dcell(params)
     cell_lines.insert(-1, f"Cwire M VSS {nodes['wire_inner']:.4g}")
+
+    # The source nodes carry wiring too; it lends each edge charge at its start, most at the slow end
+    for node in ("SN1", "SN2", "SP1", "SP2"):
+        value = nodes[f"wire_source_{node[1].lower()}{node[2]}"]
+        cell_lines.insert(-1, f"Cw{node} {node} VSS {value:.4g}")
     buffer_lines = netlist.tapbuf(params)
     buffer_lines.insert(-1, f"Cwire X VSS {nodes['wire_buffer']:.4g}")
     text = ["* delay cell calibration chain", f".lib {library} {line.corner.process}", f".temp {line.corner.temp}",
@@ -614,8 +626,9 @@ def table_text(report):
              f"k = {report['k']:.3f}, beta = {report['beta']:.2f}, input drive {report['input_drive']:g} times the "
              f"lock current, crowbar charge {report['crowbar']:.2f} (cells) and "
              f"{report['buffer_crowbar']:.2f} (tap buffers) of C·VDD.", "",
-             "Corrections of the calibration chains at the slow and fast ends: " + ", ".join(
-                 f"{name} {value['slow']:.2f}/{value['fast']:.2f}" for name, value in report["corrections"].items()) + ".",
+             "Corrections of the calibration chains at the slow end, the middle and the fast end: " + ", ".join(
+                 f"{name} {value['slow']:.2f}/{value['lock']:.2f}/{value['fast']:.2f}"
+                 for name, value in report["corrections"].items()) + ".",
              "",
              "| Corner | Slow end (ps) | Fast end (ps) | Slow end 3 sigma | VCN at lock (V) | Share | K_DL (ns/V) | Supply (uA) |",
              "|---|---|---|---|---|---|---|---|"]

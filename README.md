@@ -1,13 +1,13 @@
 # isadel
 
-isadel sizes, netlists and lays out low-power delay-locked loop control cores on the SKY130 open PDK (sky130A). Its first block is `dllcore`, the pair of delay-locked loops behind a vernier TDC: DLL-1 with 16 current-starved cells and DLL-2 with 15, two dummies each, locked to a 100 MHz reference at 1.2 V, built from nfet_01v8_lvt and pfet_01v8_lvt. This release holds the device tables that the sizing reads, and the delay cell and the two delay lines, `vcdl16` and `vcdl15`, drawn and signed off. The rest of the core is listed in `signoff/pending`.
+isadel sizes, netlists and lays out low-power delay-locked loop control cores on the SKY130 open PDK (sky130A). Its first block is `dllcore`, the pair of delay-locked loops behind a vernier TDC: DLL-1 with 16 current-starved cells and DLL-2 with 15, two dummies each, locked to a 100 MHz reference at 1.2 V, built from nfet_01v8_lvt and pfet_01v8_lvt. This release holds the device tables, the sizing of the delay lines, and the two delay lines `vcdl16` and `vcdl15`, sized, drawn and signed off. The rest of the core is listed in `signoff/pending`.
 
 ## Quick start
 
 You need the machine's EDA tools on `PATH` (ngspice, Magic, Netgen, KLayout), the kit under `$PDK_ROOT/sky130A`, Python 3.11 (laygo2 does not run on 3.12), and the sign-off command `signoff`, which the project needs but does not ship. On a fresh machine, these two commands set up and run the main job, and run the tests:
 
 ```sh
-make            # virtual environment, device tables, netlists, layouts, guard-ring check, signoff run
+make            # virtual environment, device tables, sizing, netlists, layouts, guard-ring check, signoff run
 make test       # unit tests
 ```
 
@@ -18,11 +18,15 @@ make test       # unit tests
 | Command | What it does |
 |---|---|
 | `isadel lut --kit sky130A --dev nfet_01v8_lvt pfet_01v8_lvt --vdd 1.2` | builds the gm/ID, capacitance and junction tables and the Pelgrom coefficients into `build/lut/` |
-| `isadel netlist vcdl16 vcdl15` | writes the SPICE netlists of the lines from `params/vcdl.yaml` |
-| `isadel layout vcdl16 vcdl15` | draws, places and routes the lines into `build/gds/` from the same parameter file |
+| `isadel size vcdl --cells 16 --dummies 2 --fref 100e6` | sizes vcdl16 by C·V/I from the tables and writes `params/vcdl16.yaml`, `params/vcdl16.lock.spice`, `netlists/vcdl16.spice` and the report `reports/size_vcdl16.md` (and `.json`); `--cells 15` does the same for vcdl15 |
+| `isadel netlist vcdl16 vcdl15` | writes the SPICE netlists of the lines from `params/vcdl16.yaml` and `params/vcdl15.yaml` |
+| `isadel layout vcdl16 vcdl15` | draws, places and routes the lines into `build/gds/` from the same parameter files |
+| `isadel predict` | compares every prediction of the sizing reports with ngspice on the written netlists and with the extracted lines of the last signoff run |
+| `python tools/vcdl_probe.py` | the schematic probe: a 30-sample Monte Carlo run of each sized line (DNL, slow-end spread, supply current) |
+| `python tools/wiring.py` | extracts the present layouts with `signoff extract` and writes the wiring of each switching net to `params/wiring.yaml`, which the sizing reads |
 | `isadel signoff dllcore` | runs `signoff run signoff/dllcore.toml` unchanged |
 | `python -m isadel.checks.guardring build/gds/vcdl16.gds --top vcdl16` | the guard-ring rule (every delay cell inside a closed p+ ring tied to VSS) |
-| `isadel size`, `isadel bench`, `isadel views` | not built yet; they exit with a message and stand in `signoff/pending` |
+| `isadel size ota`, `isadel bench`, `isadel views` | not built yet; they exit with a message and stand in `signoff/pending` |
 
 Inside the tree, run the package as `.venv/bin/python -m isadel.cli ...`. The Makefile does so, because a planted fault patches a copy of the tree and must run that copy's code.
 
@@ -32,13 +36,13 @@ Inside the tree, run the package as `.venv/bin/python -m isadel.cli ...`. The Ma
 
 | Axis | Points |
 |---|---|
-| L (um) | nfet_01v8_lvt 0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1, 1.5, 2, 3; pfet_01v8_lvt 0.35 to 3 |
+| L (um) | nfet_01v8_lvt 0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1, 1.5, 2, 3, 4, 6, 8; pfet_01v8_lvt 0.35 to 8 |
 | W (um) | 0.42, 1, 2, 4, because the kit's models are binned in W |
 | VGS | 0 to 1.3 V in 25 mV steps (5 % over the supply, rounded up) |
 | VDS | 0 to 1.3 V in 50 mV steps |
 | VSB | 0, 0.2 and 0.4 V |
 
-Each table `build/lut/DEVICE/CORNER_TEMPC.npz` holds ID, gm, gds, gmb, Vth, Cgg, Cgs, Cgd and Cdd, and the drain junction capacitance per um² of area, per um of perimeter and per um of gate edge against the drain-bulk voltage. Magnitudes are stored, so a pfet reads like an nfet. `isadel.lookup.Table` derives gm/ID, ft, intrinsic gain and current density, and interpolates in the manner of the gm/ID starter kit's lookup, for example the VGS or the width that gives a gm/ID, L and drain current. A Monte Carlo sweep of the kit's `tt_mm` models (60 fixed seeds, one `setseed` and `reset` per sample, four areas per device) gives the Pelgrom coefficients of threshold and current factor in `build/lut/pelgrom.json`, and `build/lut/index.json` records the corners, the temperatures and the seconds of every run. The tables take about 80 MB and are built in CI, never committed. `make lut` builds them in about 1 minute on eight cores and about 2.5 minutes on two (5 thread-minutes). If a run fails or the input is wrong, the command exits with code 2 and leaves no table behind. `doc/lut.md` gives the coefficients and the timing of the tables.
+Each table `build/lut/DEVICE/CORNER_TEMPC.npz` holds ID, gm, gds, gmb, Vth, Cgg, Cgs, Cgd and Cdd, and the drain junction capacitance per um² of area, per um of perimeter and per um of gate edge against the drain-bulk voltage. Magnitudes are stored, so a pfet reads like an nfet. `isadel.lookup.Table` derives gm/ID, ft, intrinsic gain and current density, and interpolates in the manner of the gm/ID starter kit's lookup, for example the VGS or the width that gives a gm/ID, L and drain current. A Monte Carlo sweep of the kit's `tt_mm` models (60 fixed seeds, one `setseed` and `reset` per sample, four areas per device) gives the Pelgrom coefficients of threshold and current factor in `build/lut/pelgrom.json`, and `build/lut/index.json` records the corners, the temperatures and the seconds of every run. The tables take about 110 MB and are built in CI, never committed. `make lut` builds them in about 1 minute on eight cores and about 2.5 minutes on two (5 thread-minutes). If a run fails or the input is wrong, the command exits with code 2 and leaves no table behind. `doc/lut.md` gives the coefficients and the timing of the tables.
 
 ## Layout flow
 
@@ -46,4 +50,8 @@ Primitives (MOS devices with fingers and contacts, substrate and well taps, guar
 
 ## Specification
 
-`signoff/dllcore.limits.toml` is the locked specification, copied unchanged with `rsync -rl --exclude pending ../shared/lock/ .`. `signoff/dllcore.toml` includes it and adds the project's cells, benches and faults. The committed netlists in `netlists/` are generated by `isadel netlist` and must equal the ones built in CI.
+`signoff/dllcore.limits.toml` is the locked specification, copied unchanged with `rsync -rl --exclude pending ../shared/lock/ .`. `signoff/dllcore.toml` includes it and adds the project's cells, benches and faults. The committed netlists in `netlists/` are generated by `isadel netlist`, and the committed sizes in `params/` by `isadel size vcdl`. Both must equal the ones built in CI, which sizes each line again from the calibration recorded in its committed report (`make size`). `make size-cold` searches the input drive and the calibration from the start.
+
+## Sizing the lines
+
+`isadel size vcdl` sizes one line by τ = k · C · VDD / I. C is the switched capacitance of the cell's inner node and tap node, taken from the tables (gates and drain junctions of the input pairs and the tap load, averaged over a full swing) plus the wiring of each net in `params/wiring.yaml`. I is the current of the starving and constant devices from the tables, with the input device in series. The tool places the constant devices for a slow end near the 1.8 T bound, the starving devices for the lock delay at VCN = VCP = VDD/2 at tt, and the input pair for the mismatch rule and for a fully-on current of a chosen multiple of the stage current (the input drive). It then simulates a four-cell chain of the sized cell, with the same wiring as capacitors, at every corner and at the slow end, the middle and the fast end of the control, fits k and the input device's weight at tt, and keeps each corner's remaining error as a correction. Sizing and simulation alternate until a run agrees with the calibration that the sizes were made with, within 3 %. The input drive is raised until the simulated fast end meets the range rule at every corner. `doc/vcdl.md` describes the rules and the results.

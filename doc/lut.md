@@ -57,4 +57,4 @@ The tables cost about 5 thread-minutes (18 sweeps of about 13 s, of which about 
 | one serial ngspice run of the same grid under `taskset -c 0` | 194 s |
 | ratio | 1.89 |
 
-The tables without the Monte Carlo part take 80.8 MB. A first version of the serial deck loaded one circuit for each of the 18 runs, and ngspice took longer to load each further circuit (about 22, 46, 72 and 96 s for the second to the fifth), so that version was stopped and the serial deck loads each corner once.
+The tables without the Monte Carlo part took 80.8 MB with L up to 3 um. L now reaches 8 um (4, 6 and 8 um were added for long bias devices), and `make lut` on eight cores wrote 108.7 MB in 29 s (2.8 thread-minutes, the run of 20 December on the eight-core machine, commit 0e85c14's grid). A first version of the serial deck loaded one circuit for each of the 18 runs, and ngspice took longer to load each further circuit (about 22, 46, 72 and 96 s for the second to the fifth), so that version was stopped and the serial deck loads each corner once.

@@ -18,7 +18,23 @@ Tap 0 (the output of the input dummy) and every active tap carry the same input 
 
 ## Sizes
 
-The sizes are in `params/vcdl.yaml`, which both `isadel netlist` and `isadel layout` read, so the schematic and the layout always carry the same devices. The present values are first estimates chosen on the extracted lines so that the range rows hold at every corner. `isadel size vcdl` will replace them.
+`isadel size vcdl --cells 16 --dummies 2 --fref 100e6` and `--cells 15` write the sizes to `params/vcdl16.yaml` and `params/vcdl15.yaml`, which both `isadel netlist` and `isadel layout` read, so the schematic and the layout always carry the same devices. Each call also writes the tt lock controls for the benches (`params/vcdlN.lock.spice`), the netlist, and a report (`reports/size_vcdlN.md` and `.json`).
+
+The cell delay is modelled as τ = k · C · VDD / I for each of the two stages of an edge. A rising cell edge is timed by the NMOS side of the first inverter and the PMOS side of the second, a falling edge by the other two. C is the inner node or the tap node: the gates and drain junctions of the input pairs (and of the tap load on the tap node), each averaged over a full swing from the tables, plus the wiring of that net from `params/wiring.yaml`. I is the current of the starving and constant devices from the tables, with the input device in series, 1/I = 1/I_source + β/I_input, where I_input is the input device's current fully on. The term matters because the input ramp of a starved stage is slow, so the input device passes much less than its fully-on current while the output moves.
+
+The rules are applied in this order:
+
+| Step | Rule |
+|---|---|
+| Input pair | The threshold budget (σ of the cell delay 2.3 % with every device of both edge paths counted, each input device adding σVth / VDD) sets the gate area, split between NMOS and PMOS as their Pelgrom coefficients. The fully-on current must be a chosen multiple of the stage current (the input drive). The least-capacitance W and L that hold both are taken. |
+| Bias | The IBIAS diode, its mirror and the PMOS diode have the length of the constant devices they bias (2 µm NMOS, 1 µm PMOS), so that the mirror ratio holds over the corners, at gm/ID 8. |
+| Constant devices | Sized for a slow end near the 1.8 T bound at tt, lowered until the slow end lies between 767 ps and 1.8 T / N with 3 % to spare at every corner. |
+| Starving devices | Sized so that the faster line of the pair (625 ps) locks at VCN = 0.5 V, VCP = 0.7 V at tt. Both lines get the same cell, and vcdl15 locks at a lower VCN. |
+| Input drive | Raised from 3 until the simulated fast end, times the extraction factor, is at most 531 ps less 3 % at every corner. |
+
+k, β and a correction for each corner come from simulation. A four-cell chain of the sized cell, with split tap buffers and the wiring of `params/wiring.yaml` as capacitors on every net (including the source nodes between the input and current devices), is run at every corner at the slow end (VCN = 0.25 V), the middle (VDD/2) and the fast end (VDD − 0.25 V). β and k are fitted to the three tt delays, and each corner keeps the ratio of its simulated delays to the model at the three points, times 1.07, the measured ratio of the extracted line to the chain (1.02 to 1.12 over the 15 points of the sizes of commit d730a85). The crowbar charge of the cells and of the tap buffers is measured on the same chain. Sizing and simulation alternate until a chain run moves k, β and every correction by less than 3 % from the calibration that the sizes were made with, and those sizes are kept. CI sizes each line again from the calibration in its committed report (`make size`), which settles in one run, and signoff's rebuilt check compares the result with `params/`.
+
+The supply current is C · VDD · f over every switched node of the line (the cells, the tap buffers with their phase and detector loads) times one plus the crowbar charge, plus the bias current. K_DL is the change of the whole line's delay per volt of VCN with VCP = VDD − VCN. The mismatch prediction adds, for each edge, the input thresholds against the ramp and each current device's share of its stage current times its gm/ID and σVth. The slow-end spread from the bias devices follows the threshold of the IBIAS diode, its mirror and the PMOS diode through the constant currents. The doubled-length fault of the first starving NMOS of DLL-1 cell 8 is predicted from the table current at twice its length.
 
 ## Layout
 
