@@ -34,10 +34,17 @@ def model_line(cells, tap_load=0.0):
     found = report(cells)
     design = vcdl.Design(cells, found["fref"], LUT, vcdl.load_wiring(ROOT / "params" / "wiring.yaml", f"vcdl{cells}"),
                          pelgrom(LUT), ROOT / "signoff" / "dllcore.limits.toml")
-    design.k, design.crowbar, design.buffer_crowbar = found["k"], found["crowbar"], found["buffer_crowbar"]
+    design.k, design.beta, design.corrections = found["k"], found["beta"], found["corrections"]
+    design.crowbar, design.buffer_crowbar = found["crowbar"], found["buffer_crowbar"]
     line = design.line(parameters.load(ROOT / "params" / f"vcdl{cells}.yaml"), design.tt)
     line.nodes.tap += tap_load
     return design, line
+
+
+def schematic(delays):
+    """The model's delays without its factor from the calibration chain to the extracted line, because
+    this transient carries the wiring as lumped capacitors like the chain"""
+    return {edge: value / vcdl.EXTRACTION for edge, value in delays.items()}
 
 
 def wires(cells):
@@ -57,7 +64,7 @@ def wires(cells):
     return lines
 
 
-def deck(cells, vcn, vcp, tap_load, period=10e-9):
+def deck(cells, vcn, vcp, tap_load, period=10e-9, current=True):
     """The written line at tt with the model's wiring, timed between two inner taps, with the supply
     charge of one period"""
     text = (ROOT / "netlists" / f"vcdl{cells}.spice").read_text()
@@ -79,20 +86,24 @@ def deck(cells, vcn, vcp, tap_load, period=10e-9):
         f"X1 {instance} vcdl{cells}",
         *loads, *taps, *wires(cells),
         ".control",
-        f"tran 2p {3 * period + 12e-9:.4g} 0 20p",
+        f"tran 2p {(3 * period + 12e-9) if current else 0.8 * period:.4g} 0 20p",
         f"meas tran rise trig v(x1.d{first}) val=0.6 rise=1 targ v(x1.d{last}) val=0.6 rise=1",
         f"meas tran fall trig v(x1.d{first}) val=0.6 fall=1 targ v(x1.d{last}) val=0.6 fall=1",
-        f"meas tran charge integ i(vdd) from={2 * period + 11e-9:.4g} to={3 * period + 11e-9:.4g}",
+        *([f"meas tran charge integ i(vdd) from={2 * period + 11e-9:.4g} to={3 * period + 11e-9:.4g}"]
+          if current else []),
         "echo line transient done",
         ".endc", ".end", ""]), last - first
 
 
-def simulate(tmp_path, cells, vcn, vcp, tap_load=0.0, period=10e-9):
-    text, span = deck(cells, vcn, vcp, tap_load, period)
+def simulate(tmp_path, cells, vcn, vcp, tap_load=0.0, period=10e-9, current=True):
+    text, span = deck(cells, vcn, vcp, tap_load, period, current)
     output = run(text, tmp_path, f"line{cells}", timeout=600,
                  init="set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n", marker="line transient done")
-    values = measures(output, NAMES)
-    return {"rise": values["rise"] / span, "fall": values["fall"] / span, "current": -values["charge"] / period}
+    values = measures(output, NAMES if current else NAMES[:2])
+    found = {"rise": values["rise"] / span, "fall": values["fall"] / span}
+    if current:
+        found["current"] = -values["charge"] / period
+    return found
 
 
 def misses(simulated, predicted, tolerance=TOLERANCE):
@@ -110,9 +121,9 @@ def misses(simulated, predicted, tolerance=TOLERANCE):
 @pytest.fixture(scope="module")
 def loaded_edges(tmp_path_factory):
     print(f"simulating vcdl16 at VCN = {VCN} V, VCP = {VCP} V with {TAP_LOAD * 1e15:.0f} fF more on every tap")
-    simulated = simulate(tmp_path_factory.mktemp("edges"), 16, VCN, VCP, TAP_LOAD, period=40e-9)
+    simulated = simulate(tmp_path_factory.mktemp("edges"), 16, VCN, VCP, TAP_LOAD, period=40e-9, current=False)
     _, line = model_line(16, TAP_LOAD)
-    predicted = line.delays_at(VCN, VCP)
+    predicted = schematic(line.delays_at(VCN, VCP))
     print(f"rise {simulated['rise'] * 1e12:.0f} ps simulated, {predicted['rise'] * 1e12:.0f} ps predicted; "
           f"fall {simulated['fall'] * 1e12:.0f} ps, {predicted['fall'] * 1e12:.0f} ps")
     return simulated, predicted
@@ -140,18 +151,18 @@ def test_delay_matches_transient_at_lock(lock_point):
     simulated, _ = lock_point
     found = report(16)["lock_tt"]
     _, line = model_line(16)
-    predicted = line.delays_at(found["vcn"], found["vcp"])
+    predicted = schematic(line.delays_at(found["vcn"], found["vcp"]))
     print(f"at lock: rise {simulated['rise'] * 1e12:.0f} ps simulated, {predicted['rise'] * 1e12:.0f} ps predicted; "
           f"fall {simulated['fall'] * 1e12:.0f} ps, {predicted['fall'] * 1e12:.0f} ps")
     assert misses(simulated, {"rise": predicted["rise"], "fall": predicted["fall"]}) == {}
 
 
-# Listed miss: the model has no input-ramp term, so away from the calibration point it runs fast. In the
-# run of this test on the sizes of reports/size_vcdl16.json it gave rise 1300 ps against 1632 ps and fall
-# 638 ps against 995 ps. The same gap shows as a K_DL of about 17 ns/V simulated against 41 ns/V predicted.
+# Listed miss: the corrections are taken with both controls on their diagonal (VCP = VDD - VCN), so at
+# these unequal controls, with the heavy tap load, the model runs fast. In the run of this test on the
+# sizes of commit 345a1b9 it gave rise 990 ps against 1460 ps and fall 710 ps against 842 ps.
 @needs_tables
-@pytest.mark.xfail(reason="listed miss: no input-ramp term in the delay model, so unequal controls run fast",
-                   strict=False)
+@pytest.mark.xfail(reason="listed miss: the model is corrected on the control diagonal only, so unequal "
+                   "controls run fast", strict=False)
 def test_delay_matches_transient_at_unequal_controls(loaded_edges):
     simulated, predicted = loaded_edges
     assert misses(simulated, {"rise": predicted["rise"], "fall": predicted["fall"]}) == {}

@@ -136,6 +136,9 @@ def width_for_current(table, l, vgs, vds, current):
         if density <= 0:
             raise SizeError(f"no current at VGS = {vgs:.3f} V, L = {l} um")
         width = current / density
+    if width < parameters.MIN_W:
+        raise SizeError(f"{current * 1e6:.2f} uA at L = {l} um needs a device narrower than {parameters.MIN_W} um, "
+                        "so the reference is too slow for these cells")
     return width
 
 
@@ -343,6 +346,7 @@ class Design:
             self.crowbar, self.buffer_crowbar = start["crowbar"], start["buffer_crowbar"]
             self.corrections = start["corrections"]
             drives = [drive for drive in DRIVES if drive >= self.drive]
+        reason = "no drive was tried"
         for drive in drives:
             self.drive = drive
             saved = (self.k, self.beta, self.crowbar, self.buffer_crowbar, self.corrections)
@@ -350,16 +354,18 @@ class Design:
                 params = self.settle(folder, log)
             except SizeError as error:
                 log(f"isadel size vcdl: input drive {drive:g}: {error}")
+                reason = str(error)
                 self.k, self.beta, self.crowbar, self.buffer_crowbar, self.corrections = saved
                 continue
             late = {name: EXTRACTION * delays["fast"] for name, delays in self.calibration["simulated"].items()
                     if EXTRACTION * delays["fast"] * (1 + MARGIN) > self.fast_limit}
             if not late:
                 return params
-            log(f"isadel size vcdl: input drive {drive:g} leaves the fast end at "
-                + ", ".join(f"{name} {value * 1e12:.0f} ps" for name, value in late.items()))
-        raise SizeError(f"no input drive up to {DRIVES[-1]:g} times the lock current brings the fast end under "
-                        f"{self.fast_limit * 1e12:.0f} ps less {MARGIN:.0%} at every corner")
+            reason = "the fast end stays at " + ", ".join(f"{name} {value * 1e12:.0f} ps" for name, value in late.items())
+            log(f"isadel size vcdl: input drive {drive:g}: {reason}")
+        raise SizeError(f"no input drive from {drives[0]:g} to {DRIVES[-1]:g} times the lock current meets the range "
+                        f"rule at {self.fref / 1e6:g} MHz (fast end at most {self.fast_limit * 1e12:.0f} ps); "
+                        f"the last drive gave: {reason}")
 
     def settle(self, folder, log):
         """Size and calibrate in turn until a calibration run agrees with the one that the sizes were made

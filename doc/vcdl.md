@@ -46,19 +46,19 @@ The phase outputs leave on met3 over the rings, at the bottom edge for the botto
 
 Each line sits inside a closed p+ guard ring tied to VSS and an n-well ring tied to VDD. The VDD rails join the n-well ring on the right only, so no VDD wire crosses the detector routes. `python -m isadel.checks.guardring` fails a layout in which any delay cell is not enclosed by a closed p+ tap ring that is connected to VSS and lies within 10 um of the cells on every side, because extraction cannot see a missing ring.
 
-The figures below were made at the parameter files of this release. The sizes will change, and every figure changes with them. The sizes and route lengths are printed by `isadel layout vcdl16 vcdl15`. DRC, LVS and the wiring capacitance come from `signoff run signoff/dllcore.toml --only drawn`, which passed DRC, LVS and extraction on both lines. The net capacitances come from `python -m isadel.layout.parasitics build/extracted/vcdl16.spice D4 D8 PD0 PD16` (and the same for vcdl15) after `signoff extract signoff/dllcore.toml vcdl16 vcdl15`, and are the sums of Magic's RC-extracted capacitors on every piece of each net, device junctions and gates not included.
+The figures below belong to the sizes of commit 345a1b9. The sizes and route lengths are printed by `isadel layout vcdl16 vcdl15`. DRC, LVS, the area and the wiring capacitance come from `signoff run signoff/dllcore.toml` on that commit, which passed DRC, LVS and extraction on both lines. The net capacitances come from `python tools/wiring.py --out FILE`, which runs `signoff extract signoff/dllcore.toml vcdl16 vcdl15` and sums Magic's RC-extracted capacitors on every piece of each net, device junctions and gates not included.
 
 | Figure | vcdl16 | vcdl15 |
 |---|---|---|
-| Size including the rings | 223.40 x 54.12 um | 219.26 x 54.12 um |
-| Area reported by signoff | 12,102 um² | 11,877 um² |
-| Wiring capacitance (`wiring_fF`) | 1,958 fF | 1,844 fF |
+| Size including the rings | 381.64 x 54.12 um | 351.74 x 52.28 um |
+| Area reported by signoff | 20,673 um² | 18,407 um² |
+| Wiring capacitance (`wiring_fF`) | 2,985 fF | 2,627 fF |
 | Turn wire | 17.02 um | 17.02 um |
-| Turn net against an ordinary tap net | D8 8.34 fF, D4 5.79 fF | D7 8.30 fF, D4 5.76 fF |
-| Detector routes | PD0 and PD16 54.89 um each | PD0 and PD15 62.25 um each |
-| Detector nets | PD0 8.21 fF, PD16 7.79 fF | PD0 8.94 fF, PD15 9.14 fF |
+| Turn net against the median tap net | D8 8.17 fF, 5.64 fF | D7 8.11 fF, 5.59 fF |
+| Detector routes | PD0 and PD16 73.29 um each | PD0 and PD15 83.41 um each |
+| Detector nets | PD0 10.71 fF, PD16 10.24 fF | PD0 11.87 fF, PD15 11.75 fF |
 
-Note that equal lengths do not give equal capacitance. The remaining difference comes from the wires that only one route crosses (its own phase output riser, the input, the controls near the pins) and from the VDD structures near each route. With a minimum-size detector inverter, whose output moved by 263 ps per 10 fF in `tests/test_tapbuf_load.py`, 0.42 fF is worth about 11 ps of static phase error, so the detector stage must be sized with this difference in mind. The turn adds about 2.5 fF to one tap net, which slows the cell that drives it, so the DNL budget must hold this systematic step as well.
+Note that equal lengths do not give equal capacitance. The remaining difference comes from the wires that only one route crosses (its own phase output riser, the input, the controls near the pins) and from the VDD structures near each route. With a minimum-size detector inverter, whose output moved by 263 ps per 10 fF in `tests/test_tapbuf_load.py`, the 0.47 fF of vcdl16 is worth about 12 ps of static phase error, so the detector stage must be sized with this difference in mind. The turn adds about 2.5 fF to one tap net, which slows the cell that drives it by about 6 % of a cell delay (the spread at lk in the table below), so the DNL budget must hold this systematic step as well.
 
 ## Characterisation
 
@@ -76,18 +76,33 @@ The lock controls are read from `params/vcdl16.lock.spice` and `params/vcdl15.lo
 
 The solver options are those of the first release's deck (KLU, reltol = 1e-3, abstol = 1e-12, vntol = 1e-6 and a 30 ps maximum step). They were not changed, so the comparison against a 5 ps maximum step was not repeated for this deck.
 
-The figures below are extracted figures, vcdl16 / vcdl15. They come from `signoff sim signoff/dllcore.toml vcdl_delay --corner CORNER`, one corner at a time on one core (`taskset -c 0` or `-c 1`), on a clean clone of commit a337727 with its netlists and layouts built from that commit.
+The figures below are extracted figures, vcdl16 / vcdl15, from `signoff run signoff/dllcore.toml` on commit 345a1b9 (six cores, one ngspice thread per corner).
 
 | Corner | c1 (ps) | c3 (ps) | lk (ps) | Spread at lk | Current at lk (uA) |
 |---|---|---|---|---|---|
-| tt | 818 / 845 | 485 / 504 | 634 / 659 | 0.056 / 0.054 | 100.8 / 63.1 |
-| ss_cold | 1041 / 1077 | 669 / 696 | 986 / 1020 | 0.064 / 0.066 | 89.0 / 54.4 |
-| ss_hot | 990 / 1025 | 665 / 693 | 831 / 863 | 0.054 / 0.054 | 95.7 / 60.0 |
-| ff_cold | 693 / 716 | 344 / 357 | 493 / 513 | 0.057 / 0.058 | 105.1 / 65.6 |
-| ff_hot | 721 / 743 | 409 / 424 | 469 / 489 | 0.058 / 0.057 | 127.5 / 80.3 |
+| tt | 904 / 923 | 354 / 342 | 622 / 639 | 0.070 / 0.072 | 120.3 / 82.5 |
+| ss_cold | 1097 / 1110 | 510 / 493 | 1037 / 1050 | 0.063 / 0.067 | 103.7 / 68.2 |
+| ss_hot | 981 / 987 | 493 / 474 | 771 / 780 | 0.059 / 0.067 | 113.9 / 77.5 |
+| ff_cold | 922 / 964 | 252 / 245 | 552 / 582 | 0.093 / 0.104 | 125.9 / 86.9 |
+| ff_hot | 1023 / 1117 | 300 / 289 | 422 / 424 | 0.091 / 0.106 | 160.0 / 115.9 |
 
-At tt the lock controls give 634.4 ps and 659.4 ps, within 1.5 % of 625.0 ps and 666.7 ps. The slow-end and below-2T rows hold at tt, ss_cold and ss_hot, and the fast-end rows at tt, ff_cold and ff_hot. The range rows are missed at the other extreme corners: the fast end is 665 to 696 ps at ss_cold and ss_hot against 531 ps, and the slow end is 693 to 743 ps at ff_cold and ff_hot against 767 ps.
+Every range row holds at every corner. The fast end is at most 510 ps (vcdl16 at ss_cold) against 531 ps, and the slow end lies between 904 and 1117 ps, inside 767 ps and 1.8 T (1,125 ps for vcdl16, 1,200 ps for vcdl15). At tt the lock controls of the sizing give 622 ps and 639 ps, within 0.5 % and 4.2 % of 625.0 ps and 666.7 ps.
 
-The supply current at tt is 100.8 uA for vcdl16 and 63.1 uA for vcdl15 against 79 uA and 45 uA. The sizing reports of the same commit predict 97.8 uA and 61.8 uA (`reports/size_vcdl16.md` and `reports/size_vcdl15.md`), so the prediction holds within 3 % and the excess lies in the sizes, not in the bench. Both current rows stand in `signoff/pending`. The spread at lk is 0.054 to 0.066 at every corner, against 0.02 for the stretch rows.
+The supply current at tt is 120.3 uA for vcdl16 and 82.5 uA for vcdl15 against the budgets of 79 uA and 45 uA, and both current rows stand in `signoff/pending`. The sizing reports predict 116.1 uA and 79.6 uA, within 4 %. The spread at lk is 0.06 to 0.11, against 0.02 for the stretch rows. Most of it is the turn net, which carries about 2 fF more wiring than an ordinary tap net (see Layout).
+
+### Supply current against the budget
+
+The range rows decided the sizes, and the current followed. The table lists what was tried, in order, each line from the run that made it.
+
+| Attempt | vcdl16 / vcdl15 at the tt lock point | Range rows |
+|---|---|---|
+| First estimates of the first release (commit 4b78aab, CI run) | 115 / 108 uA at mid control, 2 fF loads | held |
+| Input devices from the mismatch rule alone, a C·V/I model without the input device (commit 8195c1e, `signoff sim` of each corner) | 100.8 / 63.1 uA | missed: fast end 665 to 696 ps at ss, slow end 693 to 743 ps at ff |
+| Input drive searched against the simulated chain, bias diodes at L = 8 um (commit d730a85, `signoff run`) | 126.4 / 84.5 uA | missed by vcdl15's fast end at ss_cold, 531.8 ps |
+| Source-node wiring in the chain, three-point corrections, bias at the constant devices' L, starving devices for a faster middle (commit 345a1b9, `signoff run`) | 120.3 / 82.5 uA | held |
+
+Two further sizings gave no design. Wider fingers (3 um instead of 2 um) shortened the cell, and the wiring of the inner and tap nets, by about a tenth, but the sizing predicted only about 2 % less current; they were kept for the smaller area. Placing the lock at VCN = 0.5 V, to give the fast end more starving current, let the slow end move by 0.7 to 1.6 times the model over the corners, and no input drive up to 16 held the range rule.
+
+The lines draw more than the plan expected for two reasons. Each starved stage waits for its slow input ramp, so the input devices pass only about a fifth of their fully-on current while the output moves (β of about 5 in the reports), and the fast end at ss needs an input drive of ten times the stage current, which makes the PMOS input about 3 um wide. The wiring of the folded cells is about 5.5 fF on each inner and tap net, against the 2.0 fF and 4.3 fF of the plan's minimum-size probe, because the starving and constant devices that carry the stage current make the cell about 40 um long.
 
 A long transient is slow on the extracted line. `benches/vcdl_long.sp` runs vcdl16 for 1 us at tt with VCN = 0.566 V and VCP = 0.634 V. The same transient in a scratch deck, run with ngspice on one thread on the netlist of `signoff extract signoff/dllcore.toml vcdl16` at commit 4b78aab, gave a cell delay of 571.5 ps and a supply current of 110.6 uA and took 57 min 42 s. You can repeat it with `signoff sim signoff/dllcore.toml vcdl_long --corner tt`.
