@@ -4,9 +4,9 @@ VENV := .venv
 BIN := $(VENV)/bin
 CELLS := vcdl16 vcdl15
 
-.PHONY: all setup lut size size-cold netlists layout check-ring signoff test clean
+.PHONY: all setup lut size size-cold netlists layout check-ring signoff predict test clean
 
-all: setup lut size netlists layout check-ring signoff
+all: setup lut size netlists layout check-ring signoff predict
 
 setup: $(VENV)/.installed
 
@@ -44,6 +44,11 @@ check-ring: layout
 
 signoff: netlists layout
 	$(BIN)/python -m isadel.cli signoff dllcore
+
+# Schematic probe and prediction check; the check reads the extracted figures that signoff left
+predict: setup
+	$(BIN)/python tools/vcdl_probe.py
+	$(BIN)/python -m isadel.cli predict
 
 test: setup
 	$(BIN)/pytest -q

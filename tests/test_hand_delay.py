@@ -157,9 +157,9 @@ def report(label, simulated, hand):
               f"({hand[edge] / simulated[edge] - 1:+.0%})")
 
 
-# Listed miss since the resizing of isadel size vcdl: the input devices are now sized near the stage
-# current, so at these unequal controls they share the control of the delay with the starving devices and
-# the hand estimate runs fast (rise -13 %, fall -23 % in the run of this test on params/vcdl16.yaml)
+# Listed miss since the resizing of isadel size vcdl: the input devices share the control of the delay
+# with the starving devices, which the hand estimate leaves out (rise +21 %, fall +21 % in the run of this
+# test on the sizes of commit 345a1b9)
 @pytest.mark.xfail(reason="listed miss: input devices no longer act as ideal switches at unequal controls", strict=False)
 def test_hand_estimate_matches(figures):
     cell, values, simulated = figures
@@ -179,8 +179,8 @@ def test_factor_of_two_fails(figures, factor):
     assert set(misses(simulated, hand)) == {"rise", "fall"}
 
 
-# Listed miss for the same reason: the swapped falling edge lands 10 % off, inside the tolerance
-@pytest.mark.xfail(reason="listed miss: with the resized cell a swapped falling edge lands inside 15 %", strict=False)
+# Listed miss for the same reason: the swapped rising edge lands 8 % off, inside the tolerance
+@pytest.mark.xfail(reason="listed miss: with the resized cell a swapped rising edge lands inside 15 %", strict=False)
 def test_swapped_edge_fails(figures):
     cell, values, simulated = figures
     hand = hand_delays(cell, values["in_now"], values["ip_now"])

@@ -195,10 +195,7 @@ def test_detector_routes_have_equal_lengths(built, name, count):
     assert not routes[nets[0]] & routes[nets[1]]
 
 
-# Listed miss: with the sizes of params/vcdl15.yaml the vcdl15 turn wire is 17.42 um against a delay cell
-# 17.07 um tall, because its top row starts one slot further left and the riser ends past the rail
-@pytest.mark.parametrize("name", ["vcdl16", pytest.param("vcdl15", marks=pytest.mark.xfail(
-    reason="listed miss: vcdl15 turn wire 17.42 um against a 17.07 um cell", strict=False))])
+@pytest.mark.parametrize("name", ["vcdl16", "vcdl15"])
 def test_turn_climbs_between_the_rows_only(built, name):
     layout, top = read(built / f"{name}.gds", name)
     right = max(box.right for box in (instance.bbox() for instance in top.each_inst() if instance.cell.name == "dcell"))
