@@ -8,11 +8,12 @@ cells to 666.7 ps, which gives a vernier step of 41.667 ps. Before any of it
 was drawn, the plan of the block was read against the specification for
 ordinary operation (O), for limits, errors and mode changes (L) and for
 budgets (B). Every finding in the table below was accepted, and the plan was
-changed as its fix says. This release draws and signs off the delay cell and
-the two lines vcdl16 and vcdl15 (netlists written from ``params/vcdl.yaml``,
-layout by ``isadel layout``, DRC, LVS and RC extraction by
-``signoff run signoff/dllcore.toml``, the vcdl_delay bench and the guard-ring
-rule script). Where an entry says "not built yet", you will find no check of
+changed as its fix says. This release sizes, draws and signs off the two lines
+vcdl16 and vcdl15 (sizes from ``isadel size vcdl``, netlists written from
+``params/vcdl16.yaml`` and ``params/vcdl15.yaml``, layout by ``isadel
+layout``, DRC, LVS and RC extraction by ``signoff run
+signoff/dllcore.toml``, the vcdl_delay bench, the guard-ring rule script,
+the schematic probe and the prediction check). Where an entry says "not built yet", you will find no check of
 that finding in this release, and the entry names what will cover it.
 
 Findings
@@ -58,7 +59,14 @@ Findings
      - Each starving device is sized from its own gm/ID at its own lock
        point, and the claim of equal overdrive from VCP + VCN = VDD is
        dropped.
-     - Not built yet: the prediction check of ``isadel size vcdl`` and
+     - ``isadel size vcdl`` looks up each starving device's current and
+       gm at its own gate voltage (VCN and VCP = VDD − VCN differ at every
+       lock point, for example 0.559 V and 0.641 V at tt), and its DNL
+       prediction weighs each device by its own gm/ID
+       (``reports/size_vcdl16.md``, σ 1.61 %). The schematic probe
+       (``tools/vcdl_probe.py``, 30 seeds at the tt lock controls) measured
+       2.57 % on rising edges, so the prediction misses and the rule is not
+       met (``isadel:size:mismatch`` in ``signoff/pending``). Not built yet:
        ``benches/dnl.sp``.
    * - O4
      - In a series-switched pump, a source that is switched off drains its
@@ -105,10 +113,12 @@ Findings
        least 767 ps) and at ss_cold (line below 1.8T). The lock bench finds
        the matching tap N edge by count, so a lock at 2T reads as an error
        of one period.
-     - The netlist generator biases the constant devices of vcdl16 and
-       vcdl15 from their own IBIAS mirror, and the vcdl_delay bench runs the
-       lines through it in the CI run of commit 4b78aab (``bash .ci/run`` on two cores). Not built yet: the range checks of
-       ``isadel size vcdl`` and the edge count of ``benches/lock.sp``.
+     - ``isadel size vcdl`` holds the slow end between 767 ps and 1.8 T / N
+       at every corner, from its calibration chains, and the vcdl_delay
+       bench holds it on the extracted lines: 904 to 1,117 ps at every
+       corner in the signoff run of commit 345a1b9. The slow end still
+       moves with the process (N9). Not built yet: the edge count of
+       ``benches/lock.sp``.
    * - L3
      - The summing nodes have no DC path, so the mean CP current is zero
        whatever the OTA gain. Halving the OTA tail moves the summing-node
@@ -172,8 +182,10 @@ Findings
        β ≈ 0.1 is set at the corner of largest K_DL (for example
        I_CP = 1 µA with C_I = 0.8 pF). The lock-run length is set at the
        corner of smallest β.
-     - Not built yet: the loop sizing of ``isadel size`` from the
-       ``isadel lut`` tables, and ``benches/lock.sp``.
+     - ``isadel size vcdl`` gives K_DL at each corner's lock point from
+       its corrected delay model: 17.1 to 39.0 ns/V for vcdl16
+       (``reports/size_vcdl16.md``). Not built yet: β and the loop sizing,
+       which come with ``dll_ctrl``, and ``benches/lock.sp``.
    * - B3
      - A 16 MHz gain-bandwidth into the line gates needs about 55 µS with the
        plan's load and about 105 µS once the starving devices grow for O3.
@@ -199,9 +211,15 @@ Findings
        0.42/0.15 µm NMOS and 0.42/0.35 µm PMOS, and
        ``test_pelgrom_against_model_card`` holds it against the kit's own
        coefficient. ``test_multiplier_needs_mult`` shows that the schematic
-       must give ``mult`` with ``m`` (N6). Not built yet: the DNL prediction
-       of ``isadel size vcdl`` and ``benches/dnl.sp`` over 30 fixed-seed
-       samples.
+       must give ``mult`` with ``m`` (N6). The DNL prediction of
+       ``isadel size vcdl`` (``sigma_cell`` in ``isadel/size/model.py``)
+       counts the input, starving and constant devices of both edges. The
+       schematic probe of 30 fixed seeds measured σ of 2.57 % (vcdl16) and
+       2.64 % (vcdl15) on rising edges against 1.61 % and 1.64 % predicted,
+       with a worst DNL of 0.078 and 0.079, so the 2.3 % rule is missed
+       (``isadel:size:mismatch`` and the ``sigma`` rows of
+       ``isadel:predict`` in ``signoff/pending``). Not built yet:
+       ``benches/dnl.sp``.
 
 Cases from the second review
 ============================
@@ -309,8 +327,10 @@ These cases were found while the lines were drawn and characterised.
        devices, which the netlist carries since N7, and misses the schematic
        by −5 % (rise) and −4 % (fall). The tolerance was tightened to 15 %,
        and a swapped edge now misses on both edges (−25 % and +22 %).
-     - ``tests/test_hand_delay.py::test_swapped_edge_fails``, no longer an
-       expected failure.
+     - ``tests/test_hand_delay.py::test_swapped_edge_fails``. Since the
+       resizing of this release (N8) the hand estimate leaves out the input
+       devices' share and misses by +21 %, and a swapped rising edge lands
+       8 % off, so both cases are listed again as expected failures.
    * - N6
      - The netlist wrote a device of nf fingers as ``m=nf``. The kit's
        mismatch term divides by sqrt(W·L·mult), and ngspice does not pass
@@ -333,14 +353,82 @@ These cases were found while the lines were drawn and characterised.
        geometry that the layout draws (``isadel/geometry.py``), with PD and
        PS counting the gate edge as the models' perMod = 1 expects.
      - ``tests/test_junctions.py``, which measures the drawn diffusion with
-       klayout.db for every device of ``params/vcdl.yaml`` and compares
+       klayout.db for every device of ``params/vcdl16.yaml`` and compares
        ngspice's junction capacitance with the model card.
+
+   * - N8
+     - With the input pair sized from the mismatch rule alone, each starved
+       stage waits for its slow input ramp and the input devices set the
+       fast end. The extracted lines of commit 8195c1e missed the range
+       rows: fast end 665 to 696 ps at ss against 531 ps, slow end 693 to
+       743 ps at ff against 767 ps (``signoff sim`` of each corner on
+       commit a337727, ``doc/vcdl.md``).
+     - high
+     - ``isadel size vcdl`` puts the input device in series in its model
+       and raises the input drive (fully-on current over the stage current)
+       until a simulated chain meets the fast end at every corner. It stops
+       at 10.
+     - The range rows on the extracted lines at every corner, in the
+       signoff run of commit 345a1b9: fast end at most 510 ps, slow end 904
+       to 1,117 ps. The cost is in N10.
+   * - N9
+     - The slow end moves with the process even though the constant
+       devices mirror IBIAS, because each stage waits for its input ramp to
+       cross the input threshold, which is higher at ss. On the extracted
+       lines of commit 8195c1e the slow end was 693 ps at ff_cold and
+       1,041 ps at ss_cold. L2's fix, that the slow end moves only with C·V,
+       does not hold.
+     - high
+     - The sizing keeps, for each corner, the ratio of a simulated chain to
+       its model at the slow end, the middle and the fast end, and places
+       the slow end inside the range window with these corrections.
+     - The corrections in ``reports/size_vcdl16.md`` (slow end 1.09 at
+       ff_cold to 1.45 at ss_cold) and the range rows in the signoff run
+       of commit 345a1b9.
+   * - N10
+     - The lines draw 120.3 µA (vcdl16) and 82.5 µA (vcdl15) at the tt lock
+       controls against the plan's 79 µA and 45 µA, so the core's supply
+       row cannot hold with them.
+     - high
+     - Not fixed. The input drive that the range rows need and the wiring
+       of the folded cells (about 5.5 fF on each switching net) set the
+       current. The attempts are listed in ``doc/vcdl.md``.
+     - The rows vcdl16_current and vcdl15_current in the signoff run of
+       commit 345a1b9, listed in ``signoff/pending``.
+   * - N11
+     - The turn wire adds about 2.5 fF to one tap net of each line (8.17 fF
+       against a median of 5.64 fF on vcdl16), and the largest tap-to-tap
+       deviation at the lock controls is 0.06 to 0.11 over the corners,
+       against 0.02 for the stretch rows. The DNL row must hold this step
+       on top of the mismatch.
+     - medium
+     - Not fixed yet; listed with ``benches/dnl.sp`` in
+       ``signoff/pending``.
+     - The dev figures of the vcdl_delay bench in the signoff run of commit
+       345a1b9.
+   * - N12
+     - Bias diodes at L = 8 µm (for small mismatch) feeding constant devices
+       at 2 µm and 1 µm lost the mirror ratio over the corners. In the
+       sizing's calibration chain the slow end of the sizes of commit
+       8195c1e ranged by 1.42 over the corners, and by 1.24 with the diodes
+       at the constant devices' lengths.
+     - medium
+     - The diodes take the constant devices' lengths. Their mismatch then
+       misses R6's rule (``isadel:size:bias_spread``).
+     - The slow end at every corner in the signoff run of commit 345a1b9.
+   * - N13
+     - Both line netlists named their cells dcell, tapbuf and vbias. In a
+       deck that holds both, ngspice keeps the first definition, so vcdl15
+       ran with vcdl16's cells once the two lines had different sizes.
+     - medium
+     - The netlist writer prefixes each line's cells with the line's name.
+     - ``tests/test_netlist.py::test_lines_share_no_subcircuit``.
 
 Findings of the revised plan
 ============================
 
 The revised plan was read again and six faults were accepted (R1 to R6).
-This release builds only the tables that their fixes read.
+The coverage column names the tests and runs of this release.
 
 .. list-table::
    :header-rows: 1
@@ -352,8 +440,13 @@ This release builds only the tables that their fixes read.
    * - R1
      - The tap N detector edge travels the whole unfolded line, about 30 fF
        of route that tap 0 lacks, so each line is folded into two rows.
-     - Not built yet: the folded lines of ``isadel size vcdl`` and the phase
-       error of ``benches/lock.sp``.
+     - Both lines are folded (``isadel/layout/generators/vcdl.py``), and
+       ``tests/test_layout.py`` checks that tap 0 and tap N sit side by
+       side, that the detector routes are equal in length and that the turn
+       stays between the rows. The extracted routes are 73.29 µm each on
+       vcdl16 with 10.71 and 10.24 fF, and 83.41 µm each on vcdl15 with
+       11.87 and 11.75 fF (``doc/vcdl.md``). Not built yet: the phase error
+       of ``benches/lock.sp``.
    * - R2
      - Minimum input devices give a cell σ of about 3 % against the 2.3 %
        budget, because each input device adds about ΔVth / VDD to the
@@ -368,18 +461,31 @@ This release builds only the tables that their fixes read.
        input-device capacitance that the current estimate needs comes from
        the tables (``test_table_matches_direct_op``) and the junctions
        (``test_junction_per_area_and_perimeter``, ``tests/test_junctions.py``).
-       Not built yet: the sizing of ``isadel size vcdl``, its schematic
-       probe and ``benches/dnl.sp``.
+       ``isadel size vcdl`` sizes the input pair for the mismatch rule and
+       for an input drive of ten times the stage current, which the range
+       rows needed (N8). The schematic probe (``reports/probe_vcdl16.md``)
+       gives DNL and current together: worst DNL 0.078 and 117.9 µA for
+       vcdl16, 0.079 and 80.7 µA for vcdl15. Not built yet:
+       ``benches/dnl.sp``.
    * - R3
      - K_DL leaves out the constant devices. It is taken from the delay
        equation with the constant current, and the slow end is placed near
        the 1.8 T bound.
-     - Not built yet: the K_DL columns of ``isadel size vcdl``. The gm/ID
-       of the starving devices that it needs is in the tables.
+     - The sizing reports give K_DL with the constant current and the
+       starving share at each corner's lock point: share 0.34 to 0.62 and
+       K_DL 17.1 to 39.0 ns/V for vcdl16. The slow end sits at 900 ps at
+       tt (share 0.35), below the 1,050 ps of the plan, because the slow
+       end moves with the process (N9) and must hold 767 ps at ff. Not
+       built yet: the cycles to lock of ``benches/lock.sp``.
    * - R4
      - The doubled-length fault can pass at a low starving share. The DNL
        bench runs at the lock control within 2 %.
-     - Not built yet: ``benches/dnl.sp`` and the fault entry.
+     - ``isadel size vcdl`` predicts the faulted DNL: 0.029 for the first
+       starving NMOS of DLL-1 cell 8 at twice its length
+       (``reports/size_vcdl16.md``), below the 0.1 row, so the fault entry
+       may not be caught (listed with the fault's row in
+       ``signoff/pending``). Not built yet: ``benches/dnl.sp`` and the
+       fault entry.
    * - R5
      - The offset bench held the wrong total. A goal holds the worst
        offset.sp sample plus the tt phase error of lock.sp to 15 ps.
@@ -388,8 +494,12 @@ This release builds only the tables that their fixes read.
    * - R6
      - The bias diodes move the whole line. They are sized so that the slow
        end keeps the range rule with their 3σ.
-     - Not built yet: the spread in the report of ``isadel size vcdl``,
-       which reads A_VT from ``build/lut/pelgrom.json``.
+     - The sizing reports print the slow end with the bias devices' 3σ
+       at every corner, and the probe measured a slow-end σ of 4.70 %
+       (vcdl16) and 4.91 % (vcdl15) at tt. The rule is not met at every
+       corner (``isadel:size:bias_spread`` in ``signoff/pending``), because
+       diodes long enough for it lost the mirror ratio over the corners
+       (N12).
    * - N5
      - A 1 µs transient of the extracted vcdl16 alone (Magic RC, about
        19,500 resistors) took 57 min 42 s on one ngspice thread at a 30 ps

@@ -233,12 +233,8 @@ class Design:
         cell = params["cell"]
         slow = line.stage_currents(SWING)
         effective = scale * line.factor(SWING) / slow_target
-        const = {}
-        for side, full, starving in (("n", slow.full_n, slow.starve_n), ("p", slow.full_p, slow.starve_p)):
-            source = model.source_for(effective, full, self.beta)
-            if source is None:
-                raise SizeError(f"the {side} input device cannot pass the slow end's {effective * 1e6:.1f} uA")
-            const[side] = source - starving
+        sources = self.sources(slow, effective, "slow end")
+        const = {"n": sources["n"] - slow.starve_n, "p": sources["p"] - slow.starve_p}
         if min(const.values()) <= 0:
             raise SizeError("the starving devices alone are faster than the slow end")
         cell["const_n"] = fingers(parameters.NFET, width_for_current(
@@ -249,18 +245,23 @@ class Design:
         line = self.line(params, tt)
         flow = line.stage_currents(LOCK_VCN)
         effective = scale * line.factor(LOCK_VCN) / self.sizing_delay
-        starve = {}
-        for side, full, constant in (("n", flow.full_n, flow.const_n), ("p", flow.full_p, flow.const_p)):
-            source = model.source_for(effective, full, self.beta)
-            if source is None:
-                raise SizeError(f"the {side} input device cannot pass the lock point's {effective * 1e6:.1f} uA")
-            starve[side] = source - constant
+        sources = self.sources(flow, effective, "lock point")
+        starve = {"n": sources["n"] - flow.const_n, "p": sources["p"] - flow.const_p}
         if min(starve.values()) <= 0:
             raise SizeError(f"a cell delay of {self.sizing_delay * 1e12:.1f} ps lies beyond the slow end at tt")
         cell["starve_n"] = fingers(parameters.NFET, width_for_current(
             tables.n, STARVE_L, LOCK_VCN, vdd / 2, starve["n"]), STARVE_L)
         cell["starve_p"] = fingers(parameters.PFET, width_for_current(
             tables.p, STARVE_L, LOCK_VCN, vdd / 2, starve["p"]), STARVE_L)
+
+    def sources(self, flow, effective, where):
+        """Source current of each side that gives the effective stage current through its input device"""
+        found = {}
+        for side, full in (("n", flow.full_n), ("p", flow.full_p)):
+            found[side] = model.source_for(effective, full, self.beta)
+            if found[side] is None:
+                raise SizeError(f"the {side} input device cannot pass the {where}'s {effective * 1e6:.1f} uA")
+        return found
 
     def slow_window(self, params, spread=False):
         """Worst ratios of the slow end to its upper and lower limits, with the margin and, if asked, the

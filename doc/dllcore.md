@@ -23,7 +23,7 @@ You must wire VCP1/VCN1 to the fast VDL cells. In a vernier loop the later (stop
 
 ## Tap buffers
 
-Tap 0 (the output of the input dummy) and every active tap of both lines carry the same buffer. Its first inverter drives two equal inverters. One is the phase output (TAPk on the line, PH1[k] on the core), and the other is the detector output, which is brought out only at tap 0 and tap N (PD0 and PDN on the line) and left unloaded on the other taps. A load on a phase output therefore moves its own edge but hardly the detector edge. In the run `pytest -s tests/test_tapbuf_load.py` (tt, sizes of `params/vcdl.yaml` at the time of the run), 10 fF on the phase output delays it by 268 ps, while the rising detector edge moves by 0.4 ps and the falling one by 2.6 ps.
+Tap 0 (the output of the input dummy) and tap N of both lines carry the split buffer. Its first inverter drives two equal inverters. One is the phase output (TAPk on the line, PH1[k] on the core), and the other is the detector output (PD0 and PDN on the line). A load on a phase output therefore moves its own edge but hardly the detector edge. Taps 1 to 15 of DLL-1 carry the same buffer without the detector inverter, and taps 1 to 14 of DLL-2 carry a dummy input equal to a buffer's input, because nothing outside the block reads them. In the run `pytest -s tests/test_tapbuf_load.py` (tt, buffer sizes of `params/vcdl16.yaml` at commit 345a1b9), 10 fF on the phase output delays it by 263 ps, while the rising detector edge moves by 0.03 ps and the falling one by 2.1 ps.
 
 Every phase output of DLL-1 must carry the same load, tap 16 included, and that load must not exceed 10 fF. The lock bench must apply 10 fF to each of them, so that both detector buffers see the same coupling. The lock bench is not built yet.
 
@@ -35,5 +35,6 @@ Every phase output of DLL-1 must carry the same load, tap 16 included, and that 
 | VCP, VCN | input | controls of the starving devices |
 | IBIAS | input | 1 uA sunk into the bias mirror of the constant devices |
 | VDD, VSS | supply | |
-| TAP0 .. TAPN | output | phase outputs of tap 0 and the active taps |
+| TAP0 .. TAP16 | output | vcdl16: phase outputs of tap 0 and the active taps |
+| TAP0, TAP15 | output | vcdl15: phase outputs of tap 0 and tap 15 |
 | PD0, PDN | output | detector outputs of tap 0 and tap N (N = 16 or 15) |
