@@ -50,8 +50,12 @@ predict: setup
 	$(BIN)/python tools/vcdl_probe.py
 	$(BIN)/python -m isadel.cli predict
 
-test: setup
+test: setup build/lut/index.json
 	$(BIN)/pytest -q
+
+# Tables for the tests, built once if missing; make lut builds them again
+build/lut/index.json: | setup
+	$(MAKE) lut
 
 clean:
 	rm -rf build

@@ -66,8 +66,8 @@ Findings
        (``reports/size_vcdl16.md``, σ 1.61 %). The schematic probe
        (``tools/vcdl_probe.py``, 30 seeds at the tt lock controls) measured
        2.57 % on rising edges, so the prediction misses and the rule is not
-       met (``isadel:size:mismatch`` in ``signoff/pending``). Not built yet:
-       ``benches/dnl.sp``.
+       met (the rows dnl_dll1 and dnl_dll2 in ``signoff/pending`` say so).
+       Not built yet: ``benches/dnl.sp``.
    * - O4
      - In a series-switched pump, a source that is switched off drains its
        3 fF node to the rail within 0.45 ns. At the next pulse it dumps
@@ -217,7 +217,7 @@ Findings
        schematic probe of 30 fixed seeds measured σ of 2.57 % (vcdl16) and
        2.64 % (vcdl15) on rising edges against 1.61 % and 1.64 % predicted,
        with a worst DNL of 0.078 and 0.079, so the 2.3 % rule is missed
-       (``isadel:size:mismatch`` and the ``sigma`` rows of
+       (the dnl rows and the ``sigma`` rows of
        ``isadel:predict`` in ``signoff/pending``). Not built yet:
        ``benches/dnl.sp``.
 
@@ -414,7 +414,7 @@ These cases were found while the lines were drawn and characterised.
        at the constant devices' lengths.
      - medium
      - The diodes take the constant devices' lengths. Their mismatch then
-       misses R6's rule (``isadel:size:bias_spread``).
+       misses R6's rule, which the sizing reports print.
      - The slow end at every corner in the signoff run of commit 345a1b9.
    * - N13
      - Both line netlists named their cells dcell, tapbuf and vbias. In a
@@ -497,9 +497,9 @@ The coverage column names the tests and runs of this release.
      - The sizing reports print the slow end with the bias devices' 3σ
        at every corner, and the probe measured a slow-end σ of 4.70 %
        (vcdl16) and 4.91 % (vcdl15) at tt. The rule is not met at every
-       corner (``isadel:size:bias_spread`` in ``signoff/pending``), because
-       diodes long enough for it lost the mirror ratio over the corners
-       (N12).
+       corner, because diodes long enough for it lost the mirror ratio over
+       the corners (N12). The rule has no row of its own, so it is not in
+       ``signoff/pending``.
    * - N5
      - A 1 µs transient of the extracted vcdl16 alone (Magic RC, about
        19,500 resistors) took 57 min 42 s on one ngspice thread at a 30 ps

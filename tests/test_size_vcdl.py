@@ -23,7 +23,12 @@ NAMES = ["rise", "fall", "charge"]
 # inverter 2) about twice the falling one, so that a swapped edge cannot pass
 VCN, VCP = 0.85, 0.75
 
-needs_tables = pytest.mark.skipif(not (LUT / "index.json").is_file(), reason="build/lut missing; run make lut")
+
+
+@pytest.fixture(scope="module", autouse=True)
+def tables():
+    # The Makefile builds the tables before the tests; a missing table fails, never skips
+    assert (LUT / "index.json").is_file(), "build/lut is missing: run make lut"
 
 
 def report(cells):
@@ -140,13 +145,11 @@ def lock_point(tmp_path_factory):
     return simulated, predicted
 
 
-@needs_tables
 def test_edges_differ_enough(loaded_edges):
     simulated, _ = loaded_edges
     assert simulated["rise"] / simulated["fall"] > 1.5
 
 
-@needs_tables
 def test_delay_matches_transient_at_lock(lock_point):
     simulated, _ = lock_point
     found = report(16)["lock_tt"]
@@ -160,7 +163,6 @@ def test_delay_matches_transient_at_lock(lock_point):
 # Listed miss: the corrections are taken with both controls on their diagonal (VCP = VDD - VCN), so at
 # these unequal controls, with the heavy tap load, the model runs fast. In the run of this test on the
 # sizes of commit 345a1b9 it gave rise 990 ps against 1460 ps and fall 710 ps against 842 ps.
-@needs_tables
 @pytest.mark.xfail(reason="listed miss: the model is corrected on the control diagonal only, so unequal "
                    "controls run fast", strict=False)
 def test_delay_matches_transient_at_unequal_controls(loaded_edges):
@@ -168,26 +170,22 @@ def test_delay_matches_transient_at_unequal_controls(loaded_edges):
     assert misses(simulated, {"rise": predicted["rise"], "fall": predicted["fall"]}) == {}
 
 
-@needs_tables
 def test_swapped_edge_fails(loaded_edges):
     simulated, predicted = loaded_edges
     assert set(misses(simulated, {"rise": predicted["fall"], "fall": predicted["rise"]})) == {"rise", "fall"}
 
 
-@needs_tables
 @pytest.mark.parametrize("factor", [0.5, 2.0])
 def test_delay_factor_of_two_fails(loaded_edges, factor):
     simulated, predicted = loaded_edges
     assert misses(simulated, {"rise": predicted["rise"] * factor})
 
 
-@needs_tables
 def test_current_matches_transient(lock_point):
     simulated, predicted = lock_point
     assert misses({"current": simulated["current"]}, {"current": predicted}) == {}
 
 
-@needs_tables
 @pytest.mark.parametrize("factor", [0.5, 2.0])
 def test_current_factor_of_two_fails(lock_point, factor):
     simulated, predicted = lock_point
@@ -236,7 +234,6 @@ def test_bad_input_fails(tmp_path, words, says):
     assert not (out / "vcdl16.yaml").exists() and not (out / "vcdl1.yaml").exists()
 
 
-@needs_tables
 @pytest.mark.parametrize("fref", ["1e9", "1e7"])
 def test_unreachable_reference_fails(tmp_path, fref):
     done, out = size(tmp_path, "--cells", "16", "--fref", fref)
@@ -255,7 +252,6 @@ def test_garbled_wiring_fails(tmp_path):
         vcdl.load_wiring(path, "vcdl16")
 
 
-@needs_tables
 def test_missing_table_fails(tmp_path):
     corner = model.Corner("tt", "tt", 1.2, 27)
     with pytest.raises(model.ModelError, match="not found"):

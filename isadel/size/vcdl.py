@@ -482,6 +482,7 @@ class Design:
                           "line_slowest": self.harmonic_limit * 1e12},
             "k": self.k,
             "beta": self.beta,
+            "extraction": EXTRACTION,
             "input_drive": self.drive,
             "corrections": self.corrections,
             "crowbar": self.crowbar,
@@ -633,9 +634,10 @@ def table_text(report):
              f"k = {report['k']:.3f}, beta = {report['beta']:.2f}, input drive {report['input_drive']:g} times the "
              f"lock current, crowbar charge {report['crowbar']:.2f} (cells) and "
              f"{report['buffer_crowbar']:.2f} (tap buffers) of C·VDD.", "",
-             "Corrections of the calibration chains at the slow end, the middle and the fast end: " + ", ".join(
+             f"Corrections of the calibration chains, with the extraction factor of {report['extraction']:.2f}, "
+             "at the slow end, the middle and the fast end: " + ", ".join(
                  f"{name} {value['slow']:.2f}/{value['lock']:.2f}/{value['fast']:.2f}"
-                 for name, value in report["corrections"].items()) + ".",
+                 for name, value in sorted(report["corrections"].items())) + ".",
              "",
              "| Corner | Slow end (ps) | Fast end (ps) | Slow end 3 sigma | VCN at lock (V) | Share | K_DL (ns/V) | Supply (uA) |",
              "|---|---|---|---|---|---|---|---|"]

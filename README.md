@@ -8,7 +8,7 @@ You need the machine's EDA tools on `PATH` (ngspice, Magic, Netgen, KLayout), th
 
 ```sh
 make            # virtual environment, device tables, sizing, netlists, layouts, guard-ring check, signoff run
-make test       # unit tests
+make test       # unit tests, after building the device tables if they are missing
 ```
 
 `make` ends with `signoff run signoff/dllcore.toml`, and `doc/ci.md` gives the time that each step takes. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason, which is the state of this release.
