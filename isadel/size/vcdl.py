@@ -174,10 +174,9 @@ class Design:
         """Tap buffers and split buffers (with the detector inverter) of the line"""
         return (self.cells + 1, 2) if self.cells == max(PAIR) else (2, 2)
 
-    def line(self, params, corner, corrected=True):
+    def line(self, params, corner):
         return Line(params, corner, self.tables[corner.name], self.cells, self.k, self.wiring,
-                    self.phase_load, self.crowbar, self.buffer_crowbar, self.beta,
-                    self.corrections.get(corner.name) if corrected else None)
+                    self.phase_load, self.crowbar, self.buffer_crowbar, self.beta, self.corrections.get(corner.name))
 
     # Sizing
     def size(self, sigma_input):
@@ -263,27 +262,18 @@ class Design:
                 raise SizeError(f"the {side} input device cannot pass the {where}'s {effective * 1e6:.1f} uA")
         return found
 
-    def slow_window(self, params, spread=False):
-        """Worst ratios of the slow end to its upper and lower limits, with the margin and, if asked, the
-        bias devices' 3 sigma; None when no slow end at tt can meet both"""
+    def slow_window(self, params):
+        """Worst ratios of the slow end to its upper and lower limits, with the margin; None when no slow
+        end at tt can meet both"""
         high, low = 0.0, 0.0
         for corner in self.corners:
             line = self.line(params, corner)
             slow = line.slow_end()
-            room = MARGIN + (3 * model.sigma_slow_end(line, self.pelgrom) if spread else 0.0)
-            high = max(high, slow * (1 + room) / self.harmonic_limit)
-            low = max(low, self.slow_limit / (slow * (1 - room)))
+            high = max(high, slow * (1 + MARGIN) / self.harmonic_limit)
+            low = max(low, self.slow_limit / (slow * (1 - MARGIN)))
         if low * high > 1:
             return None
         return high, low
-
-    def fast_misses(self, params):
-        late = []
-        for corner in self.corners:
-            fast = self.line(params, corner).fast_end()
-            if fast * (1 + MARGIN) > self.fast_limit:
-                late.append(f"{corner.name}: fast end {fast * 1e12:.0f} ps")
-        return late
 
     # Calibration against simulated chains at every corner
     def calibrate(self, params, folder):

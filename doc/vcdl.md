@@ -29,8 +29,8 @@ The rules are applied in this order:
 | Input pair | The threshold budget (σ of the cell delay 2.3 % with every device of both edge paths counted, each input device adding σVth / VDD) sets the gate area, split between NMOS and PMOS as their Pelgrom coefficients. The fully-on current must be a chosen multiple of the stage current (the input drive). The least-capacitance W and L that hold both are taken. |
 | Bias | The IBIAS diode, its mirror and the PMOS diode have the length of the constant devices they bias (2 µm NMOS, 1 µm PMOS), so that the mirror ratio holds over the corners, at gm/ID 8. |
 | Constant devices | Sized for a slow end near the 1.8 T bound at tt, lowered until the slow end lies between 767 ps and 1.8 T / N with 3 % to spare at every corner. |
-| Starving devices | Sized so that the faster line of the pair (625 ps) locks at VCN = 0.5 V, VCP = 0.7 V at tt. Both lines get the same cell, and vcdl15 locks at a lower VCN. |
-| Input drive | Raised from 3 until the simulated fast end, times the extraction factor, is at most 531 ps less 3 % at every corner. |
+| Starving devices | Sized so that at VCN = VCP = VDD/2 at tt the cell runs at 0.88 times the faster line's lock delay (550 ps), which leaves the fast end the starving devices' extra current. Each line then locks a little below the middle (VCN = 0.559 V for vcdl16 and 0.544 V for vcdl15). |
+| Input drive | Raised from 8 in steps until the simulated fast end, times the extraction factor, is at most 531 ps less 3 % at every corner. Both lines stop at 10. |
 
 k, β and a correction for each corner come from simulation. A four-cell chain of the sized cell, with split tap buffers and the wiring of `params/wiring.yaml` as capacitors on every net (including the source nodes between the input and current devices), is run at every corner at the slow end (VCN = 0.25 V), the middle (VDD/2) and the fast end (VDD − 0.25 V). β and k are fitted to the three tt delays, and each corner keeps the ratio of its simulated delays to the model at the three points, times 1.07, the measured ratio of the extracted line to the chain (1.02 to 1.12 over the 15 points of the sizes of commit d730a85). The crowbar charge of the cells and of the tap buffers is measured on the same chain. Sizing and simulation alternate until a chain run moves k, β and every correction by less than 3 % from the calibration that the sizes were made with, and those sizes are kept. CI sizes each line again from the calibration in its committed report (`make size`), which settles in one run, and signoff's rebuilt check compares the result with `params/`.
 
@@ -101,7 +101,7 @@ The range rows decided the sizes, and the current followed. The table lists what
 | Input drive searched against the simulated chain, bias diodes at L = 8 um (commit d730a85, `signoff run`) | 126.4 / 84.5 uA | missed by vcdl15's fast end at ss_cold, 531.8 ps |
 | Source-node wiring in the chain, three-point corrections, bias at the constant devices' L, starving devices for a faster middle (commit 345a1b9, `signoff run`) | 120.3 / 82.5 uA | held |
 
-Two further sizings gave no design. Wider fingers (3 um instead of 2 um) shortened the cell, and the wiring of the inner and tap nets, by about a tenth, but the sizing predicted only about 2 % less current; they were kept for the smaller area. Placing the lock at VCN = 0.5 V, to give the fast end more starving current, let the slow end move by 0.7 to 1.6 times the model over the corners, and no input drive up to 16 held the range rule.
+Two other changes were tried. Wider fingers (3 um instead of 2 um) shortened the cell, and the wiring of the inner and tap nets, by about a tenth, but the sizing predicted only about 2 % less current; they were kept for the smaller area. Placing the lock at VCN = 0.5 V, to give the fast end more starving current, let the slow end move by 0.7 to 1.6 times the model over the corners, and no input drive up to 16 held the range rule, so that sizing gave no design.
 
 The lines draw more than the plan expected for two reasons. Each starved stage waits for its slow input ramp, so the input devices pass only about a fifth of their fully-on current while the output moves (β of about 5 in the reports), and the fast end at ss needs an input drive of ten times the stage current, which makes the PMOS input about 3 um wide. The wiring of the folded cells is about 5.5 fF on each inner and tap net, against the 2.0 fF and 4.3 fF of the plan's minimum-size probe, because the starving and constant devices that carry the stage current make the cell about 40 um long.
 
