@@ -4,10 +4,11 @@ import argparse
 import re
 import subprocess
 import sys
-from collections import defaultdict
 from pathlib import Path
 
 import yaml
+
+from isadel.layout import parasitics
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ("vcdl16", "vcdl15")
@@ -28,36 +29,26 @@ GROUPS = {
     "source_p1": re.compile(r"^xc(\d+)_sp1$"),
     "source_p2": re.compile(r"^xc(\d+)_sp2$"),
 }
-VALUE = re.compile(r"^([0-9.eE+-]+)$")
 
 
 class WiringError(Exception):
     pass
 
 
-def base(node):
-    return node.split("__")[0].lower()
-
-
 def net_capacitance(path):
-    """Total capacitance of every net, coupling counted on both sides, in F"""
-    totals = defaultdict(float)
-    found = 0
-    for number, text in enumerate(Path(path).read_text().splitlines(), 1):
-        if not text.startswith("C"):
-            continue
-        words = text.split()
-        if len(words) < 4 or not VALUE.match(words[3]):
-            raise WiringError(f"{path}:{number}: unreadable capacitor '{text}'")
-        first, second, value = base(words[1]), base(words[2]), float(words[3])
-        found += 1
-        if first == second:
-            continue
-        totals[first] += value
-        totals[second] += value
-    if not found:
+    """Total capacitance of every net in fF, coupling counted on both sides"""
+    text = Path(path).read_text()
+    lines = [line for line in text.splitlines() if line.startswith("C")]
+    if not lines:
         raise WiringError(f"{path}: no capacitors, so the extraction is not a wiring extraction")
-    return totals
+    short = next((line for line in lines if len(line.split()) < 4), None)
+    if short:
+        raise WiringError(f"{path}: unreadable capacitor '{short}'")
+    try:
+        found = parasitics.capacitances(text)
+    except ValueError as error:
+        raise WiringError(f"{path}: {error}") from None
+    return {net: sum(others.values()) for net, others in found.items()}
 
 
 def groups(totals):
@@ -68,7 +59,7 @@ def groups(totals):
         for net, value in totals.items():
             match = pattern.match(net)
             if match:
-                nets[int(match.group(1))] = round(value * 1e15, 3)
+                nets[int(match.group(1))] = round(value, 3)
         table[name] = {index: nets[index] for index in sorted(nets)}
     for name in ("tap", "inner"):
         if not table[name]:

@@ -1,0 +1,3 @@
+* no wiring extraction
+.subckt vcdl2 IN VDD VSS
+.ends
