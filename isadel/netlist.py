@@ -4,7 +4,7 @@ import re
 import sys
 from pathlib import Path
 
-from . import geometry, kit, params as parameters
+from . import blocks, circuit, geometry, kit, params as parameters
 
 # Lines whose every phase leaves the block (DLL-1); the others bring out taps 0 and N only
 PHASE_LINES = ("vcdl16",)
@@ -151,11 +151,19 @@ def write(params, name, out, source):
 
 
 def main(args):
+    lines = [name for name in args.cells if not blocks.known(name)]
     try:
-        loaded = parameters.load_for(args.params, args.kit, args.cells)
+        loaded = parameters.load_for(args.params, args.kit, lines)
         for name, params in loaded.items():
             path = write(params, name, args.out, parameters.path_for(name, args.params))
             print(f"isadel netlist: wrote {path}")
+
+        # Flat blocks from their own parameter files
+        for name in args.cells:
+            if blocks.known(name):
+                cell, source = blocks.build(name, args.params)
+                path = circuit.write(cell, args.out, source)
+                print(f"isadel netlist: wrote {path}")
     except (kit.KitError, parameters.ParamError) as error:
         print(f"isadel netlist: {error}", file=sys.stderr)
         return 2
