@@ -5,12 +5,12 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from .. import kit as kits, params as parameters
+from .. import blocks, kit as kits, params as parameters
 from . import cells
 from .cells import EDGE
-from .generators import vcdl
+from .generators import flat, vcdl
 
-# Generator of each cell
+# Generator of each line; blocks are drawn flat from their own parameter files
 GENERATORS = {"vcdl16": vcdl.line, "vcdl15": vcdl.line}
 
 
@@ -25,12 +25,19 @@ def write(kit, top, path):
 
 
 def main(args):
+    lines = [name for name in args.cells if not blocks.known(name)]
     try:
-        loaded = parameters.load_for(args.params, args.kit, args.cells)
+        loaded = parameters.load_for(args.params, args.kit, lines)
+        for name in args.cells:
+            if blocks.known(name):
+                loaded[name] = blocks.build(name, args.params)[0]
     except (kits.KitError, parameters.ParamError) as error:
         print(f"isadel layout: {error}", file=sys.stderr)
         return 2
-    missing = [name for name in args.cells if name not in GENERATORS]
+    except ModuleNotFoundError as error:
+        print(f"isadel layout: {error}; the block's module is not in this tree yet", file=sys.stderr)
+        return 2
+    missing = [name for name in lines if name not in GENERATORS]
     if missing:
         print(f"isadel layout: no generator for {', '.join(missing)}", file=sys.stderr)
         return 2
@@ -39,7 +46,8 @@ def main(args):
     for name in args.cells:
         try:
             kit = cells.Kit()
-            built = GENERATORS[name](kit, loaded[name], name)
+            draw = flat.draw if blocks.known(name) else GENERATORS[name]
+            built = draw(kit, loaded[name], name)
         except ModuleNotFoundError as error:
             print(f"isadel layout: {error}; the layout needs laygo2 0.6.9 with numpy, PyYAML and matplotlib",
                   file=sys.stderr)
@@ -49,8 +57,15 @@ def main(args):
             return 2
         top = built.write()
         path = write(kit, top, Path(args.out) / f"{name}.gds")
-        width, height = (built.width + 2 * EDGE) / 1000, (built.height + 2 * EDGE) / 1000
+        margin = getattr(built, "margin", EDGE)
+        width, height = (built.width + 2 * margin) / 1000, (built.height + 2 * margin) / 1000
         print(f"isadel layout: wrote {path} ({width:.2f} x {height:.2f} um, {width * height:.0f} um2)")
-        routes = ", ".join(f"{net} {length / 1000:.2f} um" for net, length in built.routes.items())
-        print(f"isadel layout: {name} routes: {routes}")
+        if built.routes:
+            routes = ", ".join(f"{net} {length / 1000:.2f} um" for net, length in built.routes.items())
+            print(f"isadel layout: {name} routes: {routes}")
+        if getattr(built, "wires", None):
+            longest = max(built.wires, key=built.wires.get)
+            total = sum(built.wires.values()) / 1000
+            print(f"isadel layout: {name} wiring: {total:.1f} um in {built.pairs} row pairs, "
+                  f"longest net {longest} {built.wires[longest] / 1000:.1f} um")
     return 0

@@ -1,0 +1,689 @@
+"""Flat transistor cells"""
+
+import math
+from collections import defaultdict
+from dataclasses import dataclass, field
+
+from ... import circuit
+from ...params import MIN_L, MIN_W
+from .. import cells, tech, templates
+from ..tech import PITCH
+
+RAILS = {"n": "VSS", "p": "VDD"}
+TAPS = {"n": "p", "p": "n"}
+
+# Widest row pair before the cell is split into more pairs, in columns (about 60 um)
+MAX_COLUMNS = 130
+MOST_PAIRS = 8
+
+# Longest side over the shortest that still counts as roughly square, and the share of the
+# wiring that one more row pair must save
+MOST_ASPECT = 2.0
+PAIR_SAVING = 0.1
+
+# Moves of the upper rows, in columns, tried when no plan fits unmoved
+SHIFTS = (1, 2)
+
+# Height of a row without devices, in tracks; its pin track must clear the rail by the met1 spacing
+EMPTY_ROW = 3
+
+# What reaches a row's pin track without being routed: a pin down to its own rail, or a lone pin
+STUB = "<stub>"
+
+
+class LayoutError(ValueError):
+    pass
+
+
+def check(cell):
+    if not isinstance(cell, circuit.Cell):
+        raise LayoutError(f"expected an isadel.circuit.Cell, got {type(cell).__name__}")
+    if not cell.devices:
+        raise LayoutError(f"{cell.name}: the cell has no devices")
+    for device in cell.devices:
+        if device.kind not in RAILS:
+            raise LayoutError(f"{cell.name}: device {device.name} has kind '{device.kind}', not 'n' or 'p'")
+        if device.b != RAILS[device.kind]:
+            raise LayoutError(f"{cell.name}: device {device.name} has its bulk on {device.b}, but every "
+                              f"{device.kind}fet sits on the {RAILS[device.kind]} rail")
+        if not isinstance(device.nf, int) or device.nf < 1:
+            raise LayoutError(f"{cell.name}: device {device.name} has nf = {device.nf}, not a whole number from 1")
+        if device.w < MIN_W or device.l < MIN_L[device.model]:
+            raise LayoutError(f"{cell.name}: device {device.name} at w = {device.w} um, l = {device.l} um is under "
+                              f"the least size {MIN_W}/{MIN_L[device.model]} um")
+    missing = [rail for rail in ("VDD", "VSS") if rail not in cell.ports]
+    if missing:
+        raise LayoutError(f"{cell.name}: {' and '.join(missing)} must be ports, because every row pair has both rails")
+    used = {net for device in cell.devices for net in (device.d, device.g, device.s)}
+    unused = [port for port in cell.ports if port not in used and port not in RAILS.values()]
+    if unused:
+        raise LayoutError(f"{cell.name}: port {unused[0]} reaches no device")
+
+
+def orient(device):
+    """Drain, source and tie of a device; drain and source swap when only the drain is on the rail"""
+    rail = RAILS[device.kind]
+    drain, source = device.d, device.s
+    if drain == rail and source != rail:
+        drain, source = source, drain
+    return drain, source, source == rail
+
+
+@dataclass
+class Slot:
+    """A device in its row, with the net of every column that reaches the row's pin track"""
+
+    device: object
+    drawn: object
+    column: int
+    drain: str
+    source: str
+    tie: bool
+    pins: dict = field(default_factory=dict)
+    spare: list = field(default_factory=list)
+
+    @property
+    def span(self):
+        return self.drawn.width // PITCH
+
+    def find_pins(self):
+        offsets = cells.device_columns(self.drawn, self.device.nf)
+        self.pins = {self.column + offsets[0]: self.device.g}
+        self.spare = []
+        for index, offset in enumerate(offsets[1:]):
+            column = self.column + offset
+            if index % 2:
+                self.pins[column] = self.drain
+            elif self.tie:
+                self.spare.append(column)
+            else:
+                self.pins[column] = self.source
+
+    def shift(self, columns):
+        self.column += columns
+        self.find_pins()
+
+
+@dataclass
+class Row:
+    kind: str
+    slots: list
+    height: int
+    access: dict = field(default_factory=dict)
+
+    @property
+    def rail(self):
+        return RAILS[self.kind]
+
+    def end(self):
+        ends = [slot.column + slot.span for slot in self.slots] + [column + 1 for column in self.access]
+        return max(ends, default=1)
+
+    def pins(self):
+        found = {}
+        for slot in self.slots:
+            found.update(slot.pins)
+        found.update(self.access)
+        return found
+
+    def routed(self):
+        """Pins that the channel routes: all but those on the row's own rail, which drop to it"""
+        return {column: net for column, net in self.pins().items() if net != self.rail or column in self.access}
+
+    def widths(self):
+        return [slot.device.w for slot in self.slots]
+
+
+@dataclass
+class Pair:
+    """Two rows facing a routing channel; the lower row sits on the pair's base track"""
+
+    index: int
+    lower: Row
+    upper: Row
+    base: int = 0
+    tracks: int = 2
+    track: dict = field(default_factory=dict)
+    spans: dict = field(default_factory=dict)
+    direct: list = field(default_factory=list)
+    drops: set = field(default_factory=set)
+
+    @property
+    def height(self):
+        return self.lower.height + self.upper.height + (self.tracks - 2) * PITCH
+
+    def channel(self, index):
+        """Track of channel track index, counted from the lower row's pin track"""
+        return self.base + self.lower.height // PITCH - 1 + index
+
+    @property
+    def low_pin(self):
+        return self.channel(0)
+
+    @property
+    def high_pin(self):
+        return self.channel(self.tracks - 1)
+
+    @property
+    def top(self):
+        return self.base + self.height // PITCH
+
+    def points(self):
+        """Columns of every net that the channel routes, from both rows"""
+        found = defaultdict(set)
+        for row in (self.lower, self.upper):
+            for column, net in row.routed().items():
+                found[net].add(column)
+        return found
+
+
+# Placement
+def arrange(devices, widths):
+    """Columns of a run of devices in list order; a device lines up with its partner in the other row"""
+    cursor = {"n": 1, "p": 1}
+    placed = []
+    taken = set()
+    for device in devices:
+        column = cursor[device.kind]
+        nets = {device.d, device.s, device.g} - set(RAILS.values())
+        others = [index for index, (other, _) in enumerate(placed) if other.kind != device.kind and index not in taken]
+        partner = next((index for index in others if device.g in nets and placed[index][0].g == device.g), None)
+        if partner is None:
+            partner = next((index for index in others
+                            if nets & {placed[index][0].d, placed[index][0].s, placed[index][0].g}), None)
+        if partner is not None:
+            taken.add(partner)
+            column = max(column, placed[partner][1])
+        placed.append((device, column))
+        cursor[device.kind] = column + widths[device.name]
+    return dict((device.name, column) for device, column in placed), max(cursor.values())
+
+
+def partition(items, cost, count, empty=False):
+    """Cut items into count runs in order, with the least largest cost of a run"""
+    size = len(items)
+    best = {(0, 0): (0, [])}
+    for runs in range(1, count + 1):
+        for end in range(size + 1):
+            found = None
+            for start in range(end + 1 if empty else end):
+                before = best.get((start, runs - 1))
+                if before is None:
+                    continue
+                value = max(before[0], cost(start, end))
+                if found is None or value < found[0]:
+                    found = (value, before[1] + [items[start:end]])
+            if found is not None:
+                best[(end, runs)] = found
+    return best.get((size, count), (None, None))[1]
+
+
+def split_together(devices, widths, count):
+    """Runs cut from the device list, so that each NMOS and PMOS pair stays in one row pair"""
+    if len(devices) < count:
+        return None
+    known = {}
+
+    def cost(start, end):
+        if (start, end) not in known:
+            known[(start, end)] = arrange(devices[start:end], widths)[1]
+        return known[(start, end)]
+
+    return partition(devices, cost, count)
+
+
+def split_apart(devices, widths, count):
+    """Runs cut from the NMOS and the PMOS list apart, both filled up to the width that the wider list needs"""
+    lists = [[device for device in devices if device.kind == kind] for kind in ("n", "p")]
+    least = 0
+    for listed in lists:
+        sums = [0]
+        for device in listed:
+            sums.append(sums[-1] + widths[device.name])
+        runs = partition(listed, lambda start, end: sums[end] - sums[start], count, empty=True)
+        least = max(least, max(sum(widths[device.name] for device in run) for run in runs))
+    rows = []
+    for listed in lists:
+        runs, run = [], []
+        for device in listed:
+            if run and sum(widths[other.name] for other in run) + widths[device.name] > least:
+                runs.append(run)
+                run = []
+            run.append(device)
+        rows.append(runs + [run] + [[] for _ in range(count)])
+    order = {device.name: index for index, device in enumerate(devices)}
+    runs = [sorted(n + p, key=lambda device: order[device.name]) for n, p in zip(rows[0][:count], rows[1][:count])]
+    runs = [run for run in runs if run]
+    return runs if len(runs) == count else None
+
+
+SPLITS = {"together": split_together, "apart": split_apart}
+
+
+def make_row(kit, kind, devices, columns):
+    ties = {device.name: orient(device) for device in devices}
+    height = max((kit.canvas.mos(kind, device.w, device.l, device.nf, ties[device.name][2]).height
+                  for device in devices), default=EMPTY_ROW * PITCH)
+    slots = []
+    for device in devices:
+        drain, source, tie = ties[device.name]
+        drawn = kit.canvas.mos(kind, device.w, device.l, device.nf, tie, height)
+        slot = Slot(device, drawn, columns[device.name], drain, source, tie)
+        slot.find_pins()
+        slots.append(slot)
+    return Row(kind, slots, height)
+
+
+def give_access(pair):
+    """Reach the other row's rail through its nearest tied source, or a strap column at that row's end"""
+    for near, far in ((pair.lower, pair.upper), (pair.upper, pair.lower)):
+        wanted = [column for column, net in near.pins().items() if net == far.rail]
+        if not wanted:
+            continue
+        middle = sum(wanted) / len(wanted)
+        spare = [column for slot in far.slots for column in slot.spare]
+        column = min(spare, key=lambda column: (abs(column - middle), column)) if spare else far.end()
+        far.access[column] = far.rail
+
+
+def place(kit, cell, runs, offset=0):
+    """Rows of every run, the upper row of each pair moved right by offset columns"""
+    widths = {device.name: kit.canvas.mos(device.kind, device.w, device.l, device.nf, orient(device)[2]).width // PITCH
+              for device in cell.devices}
+    pairs = []
+    for index, run in enumerate(runs):
+        columns, _ = arrange(run, widths)
+        kinds = ("n", "p") if index % 2 == 0 else ("p", "n")
+        kind_of = {device.name: device.kind for device in run}
+        columns = {name: column + (offset if kind_of[name] == kinds[1] else 0) for name, column in columns.items()}
+        rows = [make_row(kit, kind, [device for device in run if device.kind == kind], columns) for kind in kinds]
+        pair = Pair(index, *rows)
+        give_access(pair)
+        pairs.append(pair)
+    width = max(row.end() for pair in pairs for row in (pair.lower, pair.upper)) + 1
+
+    # Run every odd pair right to left, so that each run ends next to the start of the next
+    for pair in pairs[1::2]:
+        for row in (pair.lower, pair.upper):
+            moves = {}
+            for slot in row.slots:
+                shift = width - slot.span - 2 * slot.column
+                moves.update({column: column + shift for column in range(slot.column, slot.column + slot.span)})
+                slot.shift(shift)
+
+            # A tied source keeps its place in its device, which moves without being mirrored
+            row.access = {moves.get(column, width - 1 - column): net for column, net in row.access.items()}
+    return pairs, width
+
+
+# Routing
+def choose_risers(pairs, width):
+    """Met3 column of every net that has pins in more than one pair"""
+    spans = defaultdict(dict)
+    for pair in pairs:
+        for net, columns in pair.points().items():
+            spans[net][pair.index] = (min(columns), max(columns))
+    risers = {}
+    for net in sorted(spans, key=lambda net: (-len(spans[net]), net)):
+        found = spans[net]
+        if len(found) < 2:
+            continue
+        low, high = min(found), max(found)
+
+        def cost(column):
+            return sum(max(0, first - column) + max(0, column - last) for first, last in found.values())
+
+        free = [column for column in range(2, width - 2)
+                if all(abs(column - other) > 1 or high < first or low > last
+                       for other, first, last in risers.values())]
+        if not free:
+            raise LayoutError(f"no free met3 column for net {net} across pairs {low} to {high}")
+        middle = sum(first + last for first, last in found.values()) / (2 * len(found))
+        column = min(free, key=lambda column: (cost(column), abs(column - middle), column))
+        risers[net] = (column, low, high)
+    return risers
+
+
+def choose_ports(pairs, ports, width):
+    """Pair and side of every signal port, the side nearer the net's pins"""
+    sides = {}
+    for net in ports:
+        if net in RAILS.values():
+            continue
+        best = None
+        for pair in pairs:
+            columns = pair.points().get(net)
+            if not columns:
+                continue
+            for side, distance in (("left", min(columns)), ("right", width - 1 - max(columns))):
+                if best is None or distance < best[0]:
+                    best = (distance, pair.index, side)
+        sides[net] = best[1:]
+    return sides
+
+
+def route_channel(pair, extras, blocked):
+    """Tracks of the channel's nets by the left-edge rule under the vertical constraints.
+
+    A column where both rows have pins of different nets puts the lower row's net on a lower
+    track. A cycle of those constraints is broken on met3 (see below). blocked holds the met3
+    columns of the supply straps and of the nets that pass through the pair.
+    """
+    low, high = pair.lower.pins(), pair.upper.pins()
+    routed_low, routed_high = pair.lower.routed(), pair.upper.routed()
+    points = pair.points()
+    for net, columns in extras.items():
+        points[net] |= columns
+    spans = {}
+    for net, columns in points.items():
+        if net in extras or len(columns) > 1:
+            spans[net] = (min(columns), max(columns))
+        else:
+            (column,) = columns
+            if routed_low.get(column) == net and routed_high.get(column) == net:
+                pair.direct.append(column)
+
+    def item(routed, column):
+        net = routed.get(column)
+        return net if net in spans else STUB
+
+    below = defaultdict(set)
+    not_zero, not_top = set(), set()
+    for column in sorted(set(low) & set(high)):
+        first, second = item(routed_low, column), item(routed_high, column)
+        if first == second:
+            continue
+        if first in spans and second in spans:
+            below[second].add((first, column))
+        elif second in spans:
+            not_zero.add(second)
+        elif first in spans:
+            not_top.add(first)
+
+    order = sorted(spans, key=lambda net: (spans[net], net))
+    track = {}
+    used = defaultdict(list)
+    met3 = set(blocked)
+    index = 0
+    while len(track) < len(spans):
+        def ready(net):
+            return all(other in track and track[other] < index for other, _ in below[net])
+
+        waiting = [net for net in order if net not in track and ready(net)]
+        candidates = [net for net in waiting if not (index == 0 and net in not_zero)]
+        if candidates:
+            for net in candidates:
+                first, last = spans[net]
+                if all(last + 2 <= start or end + 2 <= first for start, end, _ in used[index]):
+                    used[index].append((first, last, net))
+                    track[net] = index
+            index += 1
+            continue
+        if waiting:
+            index += 1
+            continue
+
+        # Break one constraint that lies on a cycle and whose column is free for met3: its upper
+        # pin then drops on met3 from the upper pin track
+        above = defaultdict(set)
+        for net in spans:
+            if net not in track:
+                for other, column in below[net]:
+                    if other not in track:
+                        above[other].add(net)
+
+        def reaches(start, goal):
+            seen, stack = set(), [start]
+            while stack:
+                net = stack.pop()
+                if net == goal:
+                    return True
+                if net not in seen:
+                    seen.add(net)
+                    stack.extend(above[net])
+            return False
+
+        edges = sorted((len(below[net]), column, net, other) for net in spans if net not in track
+                       for other, column in below[net] if other not in track)
+        for _, column, net, other in edges:
+            if all(abs(column - taken) > 1 for taken in met3) and reaches(net, other):
+                below[net].discard((other, column))
+                pair.drops.add((net, column))
+                not_top.add(other)
+                met3.add(column)
+                break
+        else:
+            raise LayoutError(f"pair {pair.index}: the channel's constraints form a cycle that met3 cannot break")
+
+    # Add an empty top track when the top one would hit a met3 drop or a pin that must stay below it
+    top = max(track.values(), default=0)
+    on_top = [(spans[net], net) for net, index in track.items() if index == top]
+    clash = any(net in not_top for _, net in on_top)
+    clash |= any(track[net] != top and any(other != net and not (last + 2 <= column or column + 2 <= first)
+                                           for (first, last), other in on_top)
+                 for net, column in pair.drops)
+    pair.tracks = max(2, top + (2 if clash else 1))
+    pair.drops = {(net, column) for net, column in pair.drops if track[net] != pair.tracks - 1}
+    pair.track = track
+    pair.spans = spans
+    return met3
+
+
+@dataclass
+class Plan:
+    pairs: list
+    width: int
+    risers: dict
+    ports: dict
+    wires: dict = field(default_factory=dict)
+
+    @property
+    def height(self):
+        return sum(pair.height for pair in self.pairs)
+
+    def size(self):
+        return self.width * PITCH, self.height
+
+    def aspect(self):
+        width, height = self.size()
+        return max(width, height) / min(width, height)
+
+    def wiring(self):
+        return sum(self.wires.values())
+
+
+def measure(layout):
+    """Length of every net's wiring in nm: tracks, drops from the pins, direct columns and risers"""
+    wires = defaultdict(int)
+    for pair in layout.pairs:
+        for net, index in pair.track.items():
+            first, last = pair.spans[net]
+            left = 0 if first == 0 else tech.column(first) - tech.MET2_END
+            right = layout.width * PITCH if last == layout.width - 1 else tech.column(last) + tech.MET2_END
+            wires[net] += right - left
+        for row, pin in ((pair.lower, pair.low_pin), (pair.upper, pair.high_pin)):
+            for column, net in row.routed().items():
+                if net in pair.track:
+                    wires[net] += abs(pin - pair.channel(pair.track[net])) * PITCH
+        for column in pair.direct:
+            wires[pair.lower.routed()[column]] += (pair.high_pin - pair.low_pin) * PITCH
+    for net, (column, low, high) in layout.risers.items():
+        tracks = [pair.channel(pair.track[net]) for pair in layout.pairs if net in pair.track]
+        wires[net] += (max(tracks) - min(tracks)) * PITCH
+    return dict(wires)
+
+
+def plan(kit, cell, runs, offset=0):
+    pairs, width = place(kit, cell, runs, offset)
+    risers = choose_risers(pairs, width)
+    ports = choose_ports(pairs, cell.ports, width)
+    base = 0
+    for pair in pairs:
+        extras = defaultdict(set)
+        for net, (column, low, high) in risers.items():
+            if low <= pair.index <= high and net in pair.points():
+                extras[net].add(column)
+        for net, (index, side) in ports.items():
+            if index == pair.index:
+                extras[net].add(0 if side == "left" else width - 1)
+        passing = [0, width - 1] + [column for column, low, high in risers.values() if low <= pair.index <= high]
+        route_channel(pair, extras, passing)
+        pair.base = base
+        base = pair.top
+    layout = Plan(pairs, width, risers, ports)
+    layout.wires = measure(layout)
+    return layout
+
+
+def pick(groups):
+    """The plan with the least wiring among those within MAX_COLUMNS and MOST_ASPECT, or None.
+
+    groups holds the plans of one pair count each, fewest pairs first. Each further pair must
+    save PAIR_SAVING of the wiring, because a split moves devices that were drawn side by side,
+    such as the two halves of a mirror, into different pairs.
+    """
+    best = None
+    for found in groups:
+        fitting = [layout for layout in found if layout.width <= MAX_COLUMNS and layout.aspect() <= MOST_ASPECT]
+        if not fitting:
+            continue
+        layout = min(fitting, key=lambda layout: (layout.wiring(), layout.size()[0] * layout.size()[1]))
+        if best is None or layout.wiring() < (1 - PAIR_SAVING) * best.wiring():
+            best = layout
+    return best
+
+
+def best_plan(kit, cell):
+    """The picked plan; when none fits, the one nearest a square"""
+    widths = {device.name: kit.canvas.mos(device.kind, device.w, device.l, device.nf, orient(device)[2]).width // PITCH
+              for device in cell.devices}
+    errors = []
+
+    def attempts(count, offset):
+        found = []
+        for name, split in SPLITS.items():
+            runs = split(cell.devices, widths, count)
+            if runs is None:
+                continue
+            try:
+                found.append(plan(kit, cell, runs, offset))
+            except LayoutError as error:
+                errors.append(f"{count} pairs cut {name}, upper rows {offset} right: {error}")
+        return found
+
+    # Move the upper rows only when nothing fits unmoved, because that changes which pins share a column
+    counts = range(1, min(MOST_PAIRS, len(cell.devices)) + 1)
+    plans = []
+    for offset in (0,) + SHIFTS:
+        groups = [attempts(count, offset) for count in counts]
+        plans += [layout for found in groups for layout in found]
+        best = pick(groups)
+        if best is not None:
+            return best
+    if not plans:
+        raise LayoutError(f"{cell.name}: no plan could be routed ({'; '.join(errors[:3])})")
+    narrow = [layout for layout in plans if layout.width <= MAX_COLUMNS] or plans
+    return min(narrow, key=lambda layout: (abs(math.log(layout.size()[0] / layout.size()[1])), layout.wiring()))
+
+
+# Drawing
+def draw(kit, cell, name=None):
+    check(cell)
+    layout = best_plan(kit, cell)
+    builder = cells.Builder(kit, name or cell.name)
+    width = layout.width
+
+    for pair in layout.pairs:
+        top = pair.top * PITCH
+
+        # Place both rows, the lower one upright on the base and the upper one mirrored under the top
+        for row, y, transform in ((pair.lower, pair.base * PITCH, "R0"), (pair.upper, top, "MX")):
+            for slot in row.slots:
+                instance = builder.place(slot.drawn, slot.column * PITCH, y, transform)
+                found = {templates.pin_point(pin)[0] for pin in instance.pins.values()}
+                if not set(slot.pins) <= found:
+                    raise LayoutError(f"{cell.name}: pins of {slot.device.name} are not where they were planned")
+
+        # Draw the rails, the n-well over the PMOS row and the implants across gaps
+        builder.place(kit.canvas.rail(TAPS[pair.lower.kind], width), 0, pair.base * PITCH)
+        builder.place(kit.canvas.rail(TAPS[pair.upper.kind], width), 0, top, "MX")
+        for row, edge, sign in ((pair.lower, pair.base * PITCH, 1), (pair.upper, top, -1)):
+            if not row.slots:
+                continue
+            if row.kind == "p":
+                reach = tech.DIFF_START + tech.nm(max(row.widths())) + tech.NWELL_DIFF
+                builder.rect("nwell", -180, edge, width * PITCH + 180, edge + sign * reach)
+            narrowest = tech.DIFF_START + tech.nm(min(row.widths()))
+            implant = "nsdm" if row.kind == "n" else "psdm"
+            builder.rect(implant, 0, edge + sign * tech.IMPLANT_SPLIT, width * PITCH,
+                         edge + sign * (narrowest + tech.IMPLANT_DIFF))
+            builder.rect("lvtn", 0, edge + sign * (tech.DIFF_START - tech.LVTN_GATE), width * PITCH,
+                         edge + sign * (narrowest + tech.LVTN_GATE))
+
+        # Run pins on a row's own rail down to it, and bring the other rail into the channel
+        for row, rail, pin in ((pair.lower, pair.base, pair.low_pin), (pair.upper, pair.top - 1, pair.high_pin)):
+            for column, net in row.pins().items():
+                if net == row.rail or column in row.access:
+                    builder.column_wire(column, min(rail, pin), max(rail, pin))
+
+        # Drop every pin to its track; upper pins that break a cycle drop on met3
+        for row, pin in ((pair.lower, pair.low_pin), (pair.upper, pair.high_pin)):
+            for column, net in row.routed().items():
+                if net not in pair.track:
+                    continue
+                track = pair.channel(pair.track[net])
+                if (net, column) in pair.drops:
+                    builder.via1(column, pin)
+                    builder.riser(column, pin, track)
+                elif track == pin:
+                    builder.via1(column, pin)
+                else:
+                    builder.design.route(grid=kit.metal12, mn=[[column, pin], [column, track]], via_tag=[False, True])
+        for column in pair.direct:
+            builder.column_wire(column, pair.low_pin, pair.high_pin)
+
+        # Draw the tracks, out to the edge for ports
+        for net, index in pair.track.items():
+            first, last = pair.spans[net]
+            left = 0 if first == 0 else None
+            right = width * PITCH if last == width - 1 else None
+            builder.segment(pair.channel(index), first, last, left=left, right=right)
+
+    # Join nets that cross pairs on met3
+    for net, (column, low, high) in layout.risers.items():
+        tracks = sorted(pair.channel(pair.track[net]) for pair in layout.pairs
+                        if low <= pair.index <= high and net in pair.track)
+        builder.riser(column, tracks[0], tracks[-1])
+        for track in tracks[1:-1]:
+            builder.via2(column, track)
+
+    # Join the rails of each supply on met3 at the cell's edges
+    rails = defaultdict(set)
+    for pair in layout.pairs:
+        rails[pair.lower.rail].add(pair.base)
+        rails[pair.upper.rail].add(pair.top - 1)
+    for net, column in (("VSS", 0), ("VDD", width - 1)):
+        found = sorted(rails[net])
+        distinct = [track for track in found if track - 1 not in found]
+        if len(distinct) > 1:
+            for track in distinct:
+                builder.via1(column, track)
+            builder.riser(column, distinct[0], distinct[-1])
+            for track in distinct[1:-1]:
+                builder.via2(column, track)
+
+    # Label the ports, signals on met2 at the edge and supplies on their rails
+    for net, (index, side) in layout.ports.items():
+        pair = layout.pairs[index]
+        y = tech.column(pair.channel(pair.track[net]))
+        builder.label("met2", net, 100 if side == "left" else width * PITCH - 100, y)
+    for net in ("VSS", "VDD"):
+        track = min(rails[net])
+        builder.label("met1", net, 100, tech.column(track))
+
+    builder.width, builder.height = layout.size()
+    builder.margin = 0
+    builder.pairs = len(layout.pairs)
+    builder.wires = layout.wires
+    builder.routes = {}
+    return builder
