@@ -78,7 +78,8 @@ def test_cell_is_drawn_with_its_devices_and_port_labels(tmp_path, name):
 
     print(f"{name}: checking the outline")
     assert built.width <= flat.MAX_COLUMNS * 460
-    assert max(built.width, built.height) <= flat.MOST_ASPECT * min(built.width, built.height)
+    if name != "flat_mirror":
+        assert max(built.width, built.height) <= flat.MOST_ASPECT * min(built.width, built.height)
 
 
 def test_signal_ports_sit_on_met2_at_an_edge(tmp_path):
@@ -270,6 +271,52 @@ def test_further_pair_must_save_a_tenth_of_the_wiring():
     assert flat.pick([[one], [short]]) is one
     assert flat.pick([[one], [short, saving]]) is saving
     assert flat.pick([[one], [saving, short]]) is saving
+
+
+def test_cell_that_cannot_be_narrower_may_be_flat():
+    forced = 80
+    widest = int((1 + flat.NARROW_SLACK) * forced)
+    narrow, wider = Outline(widest, 5, 100), Outline(widest + 1, 5, 90)
+    assert narrow.aspect() > flat.MOST_ASPECT
+    assert flat.pick([[narrow]], forced) is narrow
+    assert flat.pick([[wider]], forced) is None
+    assert flat.pick([[wider, narrow]], forced) is narrow
+    assert flat.pick([[narrow]]) is None
+
+
+def test_matched_devices_share_a_row_side_by_side():
+    cell = flat_cells.CELLS["flat_mirror"]
+    devices, groups = flat.grouped(cell.devices)
+    order = [device.name for device in devices]
+    print(f"flat_mirror: drawn in the order {order}")
+    assert order.index("M2") == order.index("M1") + 1
+    assert order.index("P2") == order.index("P1") + 1
+    assert groups[order.index("M1")] == groups[order.index("M2")] != groups[order.index("M3")]
+    kit = cells.Kit()
+    layout = flat.best_plan(kit, cell)
+    rows = {slot.device.name: (pair.index, row.kind) for pair in layout.pairs
+            for row in (pair.lower, pair.upper) for slot in row.slots}
+    assert rows["M1"] == rows["M2"] and rows["P1"] == rows["P2"]
+
+    # The M1 and M2 row sets the width, so the cell may be flatter than MOST_ASPECT
+    spans = [slot.drawn.width // 460 for pair in layout.pairs for row in (pair.lower, pair.upper)
+             for slot in row.slots if slot.device.name in ("M1", "M2")]
+    print(f"flat_mirror: {layout.width} columns, M1 and M2 take {sum(spans)}")
+    assert layout.width <= (1 + flat.NARROW_SLACK) * (sum(spans) + 2)
+
+
+def test_logic_sharing_an_input_is_not_matched():
+    devices, groups = flat.grouped(flat_cells.CELLS["flat_dffr"].devices)
+    named = dict(zip((device.name for device in devices), groups))
+    assert named["nm_nb"] != named["ns_nb"]
+    assert named["is_n"] != named["iq_n"]
+
+
+def test_pair_on_a_shared_source_is_matched_at_any_length():
+    devices, groups = flat.grouped(flat_cells.CELLS["flat_ota5"].devices)
+    named = dict(zip((device.name for device in devices), groups))
+    assert named["M1"] == named["M2"]
+    assert named["M3"] == named["M4"] != named["M1"]
 
 
 # isadel layout on a block

@@ -21,8 +21,14 @@ MOST_PAIRS = 8
 MOST_ASPECT = 2.0
 PAIR_SAVING = 0.1
 
+# Width over the forced width that still counts as narrow, for cells that cannot be square
+NARROW_SLACK = 0.1
+
 # Moves of the upper rows, in columns, tried when no plan fits unmoved
 SHIFTS = (1, 2)
+
+# Width that a run of the device list may add over the narrowest balanced cut, to split fewer nets
+CUT_SLACK = 0.15
 
 # Height of a row without devices, in tracks; its pin track must clear the rail by the met1 spacing
 EMPTY_ROW = 3
@@ -199,16 +205,56 @@ def arrange(devices, widths):
     return dict((device.name, column) for device, column in placed), max(cursor.values())
 
 
-def partition(items, cost, count, empty=False):
+def matched(first, second):
+    """One size, and a shared source off the rails (a pair) or a shared gate and source (a mirror).
+
+    Logic gates that share an input look like a mirror, so a mirror counts only above the least length.
+    """
+    if (first.kind, first.w, first.l, first.nf) != (second.kind, second.w, second.l, second.nf):
+        return False
+    source, other = orient(first)[1], orient(second)[1]
+    if source != other:
+        return False
+    return source not in RAILS.values() or (first.g == second.g and first.l > MIN_L[first.model])
+
+
+def grouped(devices):
+    """The device list with the members of each matched group moved up to the first of them"""
+    group = list(range(len(devices)))
+
+    def root(index):
+        while group[index] != index:
+            index = group[index]
+        return index
+
+    for first in range(len(devices)):
+        for second in range(first + 1, len(devices)):
+            if matched(devices[first], devices[second]):
+                group[root(second)] = root(first)
+    order, seen = [], set()
+    for index in range(len(devices)):
+        if root(index) not in seen:
+            seen.add(root(index))
+            order += [member for member in range(len(devices)) if root(member) == root(index)]
+    return [devices[index] for index in order], [root(index) for index in order]
+
+
+def cuts(groups):
+    """Places in a grouped list where a cut splits no matched group"""
+    return {0, len(groups)} | {index for index in range(1, len(groups)) if groups[index] != groups[index - 1]}
+
+
+def partition(items, cost, count, empty=False, allowed=None):
     """Cut items into count runs in order, with the least largest cost of a run"""
     size = len(items)
+    allowed = set(range(size + 1)) if allowed is None else allowed
     best = {(0, 0): (0, [])}
     for runs in range(1, count + 1):
         for end in range(size + 1):
             found = None
             for start in range(end + 1 if empty else end):
                 before = best.get((start, runs - 1))
-                if before is None:
+                if before is None or start not in allowed or end not in allowed:
                     continue
                 value = max(before[0], cost(start, end))
                 if found is None or value < found[0]:
@@ -218,10 +264,17 @@ def partition(items, cost, count, empty=False):
     return best.get((size, count), (None, None))[1]
 
 
-def split_together(devices, widths, count):
-    """Runs cut from the device list, so that each NMOS and PMOS pair stays in one row pair"""
-    if len(devices) < count:
-        return None
+def crossings(devices):
+    """Signal nets that a cut before each device of the list would split"""
+    first, last = {}, {}
+    for index, device in enumerate(devices):
+        for net in {device.d, device.g, device.s} - set(RAILS.values()):
+            first.setdefault(net, index)
+            last[net] = index
+    return [sum(1 for net in first if first[net] < index <= last[net]) for index in range(len(devices) + 1)]
+
+
+def run_widths(devices, widths):
     known = {}
 
     def cost(start, end):
@@ -229,35 +282,95 @@ def split_together(devices, widths, count):
             known[(start, end)] = arrange(devices[start:end], widths)[1]
         return known[(start, end)]
 
-    return partition(devices, cost, count)
+    return cost
 
 
-def split_apart(devices, widths, count):
+def fill(devices, groups, cost, least, count):
+    """Runs of the list filled in order, a matched group at a time, up to the width least"""
+    starts = sorted(cuts(groups))
+    runs, start = [], 0
+    for end, following in zip(starts[1:], starts[2:] + [None]):
+        if following is not None and cost(start, following) <= least:
+            continue
+        runs.append(devices[start:end])
+        start = end
+    return runs if len(runs) == count else None
+
+
+def split_together(devices, groups, widths, count):
+    """Runs cut from the device list, so that each NMOS and PMOS pair stays in one row pair"""
+    if len(devices) < count:
+        return None
+    cost = run_widths(devices, widths)
+    balanced = partition(devices, cost, count, allowed=cuts(groups))
+    if balanced is None:
+        return None
+    return fill(devices, groups, cost, max(arrange(run, widths)[1] for run in balanced), count)
+
+
+def split_fewest(devices, groups, widths, count):
+    """Runs cut from the device list where they split the fewest nets, each at most CUT_SLACK wider
+    than the narrowest balanced cut allows"""
+    if len(devices) < count:
+        return None
+    cost = run_widths(devices, widths)
+    allowed = cuts(groups)
+    balanced = partition(devices, cost, count, allowed=allowed)
+    if balanced is None:
+        return None
+    limit = (1 + CUT_SLACK) * max(arrange(run, widths)[1] for run in balanced)
+    split = crossings(devices)
+    best = {(0, 0): (0, [])}
+    for runs in range(1, count + 1):
+        for end in range(1, len(devices) + 1):
+            found = None
+            for start in range(end):
+                before = best.get((start, runs - 1))
+                if before is None or start not in allowed or end not in allowed or cost(start, end) > limit:
+                    continue
+                value = before[0] + (split[start] if start else 0)
+                if found is None or value < found[0]:
+                    found = (value, before[1] + [devices[start:end]])
+            if found is not None:
+                best[(end, runs)] = found
+    return best.get((len(devices), count), (None, balanced))[1]
+
+
+def split_apart(devices, groups, widths, count):
     """Runs cut from the NMOS and the PMOS list apart, both filled up to the width that the wider list needs"""
-    lists = [[device for device in devices if device.kind == kind] for kind in ("n", "p")]
+    lists = [[(device, group) for device, group in zip(devices, groups) if device.kind == kind] for kind in ("n", "p")]
     least = 0
     for listed in lists:
         sums = [0]
-        for device in listed:
+        for device, _ in listed:
             sums.append(sums[-1] + widths[device.name])
-        runs = partition(listed, lambda start, end: sums[end] - sums[start], count, empty=True)
-        least = max(least, max(sum(widths[device.name] for device in run) for run in runs))
+        runs = partition(listed, lambda start, end: sums[end] - sums[start], count, empty=True,
+                         allowed=cuts([group for _, group in listed]))
+        if runs is None:
+            return None
+        least = max(least, max(sum(widths[device.name] for device, _ in run) for run in runs))
+
+    # Fill each row's runs in order, a matched group at a time
     rows = []
     for listed in lists:
         runs, run = [], []
-        for device in listed:
-            if run and sum(widths[other.name] for other in run) + widths[device.name] > least:
+        for start in sorted(cuts([group for _, group in listed]))[:-1]:
+            block = [device for device, group in listed[start:] if group == listed[start][1]]
+            if run and sum(widths[device.name] for device in run + block) > least:
                 runs.append(run)
                 run = []
-            run.append(device)
-        rows.append(runs + [run] + [[] for _ in range(count)])
+            run += block
+        filled = [found for found in runs + [run] if found]
+        if len(filled) > count:
+            return None
+        rows.append(filled + [[] for _ in range(count)])
     order = {device.name: index for index, device in enumerate(devices)}
     runs = [sorted(n + p, key=lambda device: order[device.name]) for n, p in zip(rows[0][:count], rows[1][:count])]
     runs = [run for run in runs if run]
     return runs if len(runs) == count else None
 
 
-SPLITS = {"together": split_together, "apart": split_apart}
+SPLITS = {"together": split_together, "fewest": split_fewest, "apart": split_apart}
 
 
 def make_row(kit, kind, devices, columns):
@@ -286,7 +399,7 @@ def give_access(pair):
         far.access[column] = far.rail
 
 
-def place(kit, cell, runs, offset=0):
+def place(kit, cell, runs, offset=0, turn=True):
     """Rows of every run, the upper row of each pair moved right by offset columns"""
     widths = {device.name: kit.canvas.mos(device.kind, device.w, device.l, device.nf, orient(device)[2]).width // PITCH
               for device in cell.devices}
@@ -303,7 +416,7 @@ def place(kit, cell, runs, offset=0):
     width = max(row.end() for pair in pairs for row in (pair.lower, pair.upper)) + 1
 
     # Run every odd pair right to left, so that each run ends next to the start of the next
-    for pair in pairs[1::2]:
+    for pair in pairs[1::2] if turn else []:
         for row in (pair.lower, pair.upper):
             moves = {}
             for slot in row.slots:
@@ -513,8 +626,8 @@ def measure(layout):
     return dict(wires)
 
 
-def plan(kit, cell, runs, offset=0):
-    pairs, width = place(kit, cell, runs, offset)
+def plan(kit, cell, runs, offset=0, turn=True):
+    pairs, width = place(kit, cell, runs, offset, turn)
     risers = choose_risers(pairs, width)
     ports = choose_ports(pairs, cell.ports, width)
     base = 0
@@ -535,16 +648,19 @@ def plan(kit, cell, runs, offset=0):
     return layout
 
 
-def pick(groups):
-    """The plan with the least wiring among those within MAX_COLUMNS and MOST_ASPECT, or None.
+def pick(by_count, forced=0):
+    """The plan with the least wiring among those that fit, or None.
 
-    groups holds the plans of one pair count each, fewest pairs first. Each further pair must
-    save PAIR_SAVING of the wiring, because a split moves devices that were drawn side by side,
-    such as the two halves of a mirror, into different pairs.
+    by_count holds the plans of one pair count each, fewest pairs first. A plan fits within
+    MAX_COLUMNS when it is within MOST_ASPECT, or when it is hardly wider than the forced width
+    in columns, which its widest matched group or device sets. Each further pair must save
+    PAIR_SAVING of the wiring, because a split moves devices that were drawn side by side into
+    different pairs.
     """
     best = None
-    for found in groups:
-        fitting = [layout for layout in found if layout.width <= MAX_COLUMNS and layout.aspect() <= MOST_ASPECT]
+    for found in by_count:
+        fitting = [layout for layout in found if layout.width <= MAX_COLUMNS
+                   and (layout.aspect() <= MOST_ASPECT or layout.width <= (1 + NARROW_SLACK) * forced)]
         if not fitting:
             continue
         layout = min(fitting, key=lambda layout: (layout.wiring(), layout.size()[0] * layout.size()[1]))
@@ -557,27 +673,33 @@ def best_plan(kit, cell):
     """The picked plan; when none fits, the one nearest a square"""
     widths = {device.name: kit.canvas.mos(device.kind, device.w, device.l, device.nf, orient(device)[2]).width // PITCH
               for device in cell.devices}
+    devices, groups = grouped(cell.devices)
+    blocks = defaultdict(int)
+    for device, group in zip(devices, groups):
+        blocks[group] += widths[device.name]
+    forced = max(blocks.values()) + 2
     errors = []
 
     def attempts(count, offset):
         found = []
         for name, split in SPLITS.items():
-            runs = split(cell.devices, widths, count)
-            if runs is None:
-                continue
-            try:
-                found.append(plan(kit, cell, runs, offset))
-            except LayoutError as error:
-                errors.append(f"{count} pairs cut {name}, upper rows {offset} right: {error}")
+            runs = split(devices, groups, widths, count)
+            for turn in (True, False)[:1 if runs is None or len(runs) == 1 else 2]:
+                if runs is None:
+                    continue
+                try:
+                    found.append(plan(kit, cell, runs, offset, turn))
+                except LayoutError as error:
+                    errors.append(f"{count} pairs cut {name}, upper rows {offset} right: {error}")
         return found
 
     # Move the upper rows only when nothing fits unmoved, because that changes which pins share a column
     counts = range(1, min(MOST_PAIRS, len(cell.devices)) + 1)
     plans = []
     for offset in (0,) + SHIFTS:
-        groups = [attempts(count, offset) for count in counts]
-        plans += [layout for found in groups for layout in found]
-        best = pick(groups)
+        by_count = [attempts(count, offset) for count in counts]
+        plans += [layout for found in by_count for layout in found]
+        best = pick(by_count, forced)
         if best is not None:
             return best
     if not plans:
