@@ -286,7 +286,7 @@ def test_cell_that_cannot_be_narrower_may_be_flat():
 
 def test_matched_devices_share_a_row_side_by_side():
     cell = flat_cells.CELLS["flat_mirror"]
-    devices, groups = flat.grouped(cell.devices)
+    devices, groups = grouped(cell)
     order = [device.name for device in devices]
     print(f"flat_mirror: drawn in the order {order}")
     assert order.index("M2") == order.index("M1") + 1
@@ -305,18 +305,63 @@ def test_matched_devices_share_a_row_side_by_side():
     assert layout.width <= (1 + flat.NARROW_SLACK) * (sum(spans) + 2)
 
 
+def grouped(cell):
+    devices, groups, _ = flat.grouped(cell.devices, [0] * len(cell.devices))
+    return devices, groups
+
+
 def test_logic_sharing_an_input_is_not_matched():
-    devices, groups = flat.grouped(flat_cells.CELLS["flat_dffr"].devices)
+    devices, groups = grouped(flat_cells.CELLS["flat_dffr"])
     named = dict(zip((device.name for device in devices), groups))
     assert named["nm_nb"] != named["ns_nb"]
     assert named["is_n"] != named["iq_n"]
 
 
 def test_pair_on_a_shared_source_is_matched_at_any_length():
-    devices, groups = flat.grouped(flat_cells.CELLS["flat_ota5"].devices)
+    devices, groups = grouped(flat_cells.CELLS["flat_ota5"])
     named = dict(zip((device.name for device in devices), groups))
     assert named["M1"] == named["M2"]
     assert named["M3"] == named["M4"] != named["M1"]
+
+
+# Blocks listed alike
+def test_blocks_listed_alike_are_found():
+    cell = flat_cells.CELLS["flat_pfd"]
+    segments, marks = flat.twins(cell.devices)
+    print(f"flat_pfd: segments {marks}")
+    assert marks == [(0, 0), (0, 1), None]
+    assert segments.count(0) == segments.count(1) == 28
+
+
+def test_blocks_that_differ_are_not_alike():
+    first = flat_cells.CELLS["flat_dffr"].devices
+    second = list(first)
+    assert flat.alike(first, second)
+    second[3] = replace(second[3], w=second[3].w + 0.01)
+    assert not flat.alike(first, second) and not flat.alike(second, first)
+    second = list(first)
+    second[5] = replace(second[5], g=second[0].g)
+    assert not flat.alike(first, second) and not flat.alike(second, first)
+    assert not flat.alike(first, first[:-1]) and not flat.alike(first[:-1], first)
+    assert flat.twins(flat_cells.CELLS["flat_ota5"].devices)[1] == [None]
+
+
+def test_copies_are_drawn_alike():
+    cell = flat_cells.CELLS["flat_pfd"]
+    layout = flat.best_plan(cells.Kit(), cell)
+    wires = layout.wires
+    inner = sorted(net[2:] for net in wires if net.startswith("u_"))
+    print("flat_pfd: " + ", ".join(f"{net} {wires['u_' + net] / 1000:.2f}/{wires['d_' + net] / 1000:.2f} um"
+                                   for net in inner))
+    assert all(wires["u_" + net] == wires["d_" + net] for net in inner)
+    rows = [[slot.device.name for slot in row.slots] for pair in layout.pairs for row in (pair.lower, pair.upper)]
+    assert [[name[2:] for name in row] for row in rows if row and row[0].startswith("u_")] == \
+        [[name[2:] for name in row] for row in rows if row and row[0].startswith("d_")]
+
+    # The reset logic that both copies drive sits between them
+    owner = {name[:2]: index for index, row in enumerate(rows) for name in row}
+    print(f"flat_pfd: UP {wires['UP'] / 1000:.2f} um, DN {wires['DN'] / 1000:.2f} um")
+    assert owner["u_"] < owner["nr"] < owner["d_"]
 
 
 # isadel layout on a block

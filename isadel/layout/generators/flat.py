@@ -30,6 +30,9 @@ SHIFTS = (1, 2)
 # Width that a run of the device list may add over the narrowest balanced cut, to split fewer nets
 CUT_SLACK = 0.15
 
+# Least number of devices in a block that is drawn alike with the block listed after it
+TWIN_DEVICES = 6
+
 # Height of a row without devices, in tracks; its pin track must clear the rail by the met1 spacing
 EMPTY_ROW = 3
 
@@ -218,8 +221,12 @@ def matched(first, second):
     return source not in RAILS.values() or (first.g == second.g and first.l > MIN_L[first.model])
 
 
-def grouped(devices):
-    """The device list with the members of each matched group moved up to the first of them"""
+def grouped(devices, segments):
+    """The device list with the members of each matched group moved up to the first of them.
+
+    Groups stay inside their segment, so a block listed alike keeps its devices. Returns the
+    devices, their groups and their segments in the new order.
+    """
     group = list(range(len(devices)))
 
     def root(index):
@@ -229,14 +236,57 @@ def grouped(devices):
 
     for first in range(len(devices)):
         for second in range(first + 1, len(devices)):
-            if matched(devices[first], devices[second]):
+            if segments[first] == segments[second] and matched(devices[first], devices[second]):
                 group[root(second)] = root(first)
     order, seen = [], set()
     for index in range(len(devices)):
         if root(index) not in seen:
             seen.add(root(index))
             order += [member for member in range(len(devices)) if root(member) == root(index)]
-    return [devices[index] for index in order], [root(index) for index in order]
+    return [devices[index] for index in order], [root(index) for index in order], [segments[index] for index in order]
+
+
+def alike(first, second):
+    """Blocks of one length whose devices agree in kind and size and whose nets map one to one"""
+    if len(first) != len(second):
+        return False
+    forward, backward = {}, {}
+    for one, other in zip(first, second):
+        if (one.kind, one.w, one.l, one.nf) != (other.kind, other.w, other.l, other.nf):
+            return False
+        for net, twin in ((one.d, other.d), (one.g, other.g), (one.s, other.s)):
+            if forward.setdefault(net, twin) != twin or backward.setdefault(twin, net) != net:
+                return False
+    return True
+
+
+def twins(devices):
+    """Segment of every device. Consecutive blocks listed alike (two paths of a pump, two flip-flops)
+    are the copies of a twin, each a segment of its own; the stretches between them are segments too.
+    Returns the segments and, for each, the twin and copy it belongs to or None."""
+    found = [None] * len(devices)
+    index, twin = 0, 0
+    while index < len(devices):
+        for length in range((len(devices) - index) // 2, TWIN_DEVICES - 1, -1):
+            first = devices[index:index + length]
+            if alike(first, devices[index + length:index + 2 * length]):
+                copies = 2
+                while alike(first, devices[index + copies * length:index + (copies + 1) * length]):
+                    copies += 1
+                for copy in range(copies):
+                    for offset in range(length):
+                        found[index + copy * length + offset] = (twin, copy)
+                twin += 1
+                index += copies * length
+                break
+        else:
+            index += 1
+    segments, kinds = [], []
+    for index, mark in enumerate(found):
+        if index == 0 or mark != found[index - 1]:
+            kinds.append(mark)
+        segments.append(len(kinds) - 1)
+    return segments, kinds
 
 
 def cuts(groups):
@@ -370,6 +420,49 @@ def split_apart(devices, groups, widths, count):
     return runs if len(runs) == count else None
 
 
+def between(devices, segments, marks):
+    """Order of the segments, with a stretch that both copies of a twin use moved between them"""
+    order = sorted(set(segments))
+    nets = defaultdict(set)
+    for device, segment in zip(devices, segments):
+        nets[segment] |= {device.d, device.g, device.s} - set(RAILS.values())
+    for place, segment in enumerate(order[:-1]):
+        mark, following = marks[segment], marks[order[place + 1]]
+        if mark is None or following is None or mark[0] != following[0]:
+            continue
+        copies = (segment, order[place + 1])
+        for side in (place + 2, place - 1):
+            if 0 <= side < len(order) and marks[order[side]] is None and \
+                    all(nets[order[side]] & nets[copy] for copy in copies):
+                moved = order.pop(side)
+                order.insert(order.index(copies[1]), moved)
+                break
+    return order
+
+
+def split_twins(devices, groups, segments, marks, widths, count):
+    """Runs cut segment by segment to about the width that count balanced runs would have.
+
+    The copies of a twin are alike, so they are cut at the same places and drawn alike.
+    """
+    least = math.ceil((arrange(devices, widths)[1] - 1) / count) + 1
+    runs = []
+    for segment in between(devices, segments, marks):
+        members = [index for index, found in enumerate(segments) if found == segment]
+        part, marks = [devices[index] for index in members], [groups[index] for index in members]
+        cost = run_widths(part, widths)
+        pieces = max(1, math.ceil((cost(0, len(part)) - 1) / (least - 1)))
+        while pieces <= len(part):
+            balanced = partition(part, cost, pieces, allowed=cuts(marks))
+            if balanced is not None:
+                runs += balanced
+                break
+            pieces += 1
+        else:
+            return None
+    return runs
+
+
 SPLITS = {"together": split_together, "fewest": split_fewest, "apart": split_apart}
 
 
@@ -478,22 +571,30 @@ def choose_ports(pairs, ports, width):
 def route_channel(pair, extras, blocked):
     """Tracks of the channel's nets by the left-edge rule under the vertical constraints.
 
-    A column where both rows have pins of different nets puts the lower row's net on a lower
-    track. A cycle of those constraints is broken on met3 (see below). blocked holds the met3
-    columns of the supply straps and of the nets that pass through the pair.
+    Tracks are counted from the NMOS row, so that a pair and its mirror image are routed alike.
+    A column where both rows have pins of different nets puts the NMOS row's net nearer the
+    NMOS row. A cycle of those constraints is broken on met3 (see below). blocked holds the met3
+    columns of the supply straps and of the nets that pass through the pair. Ties go by where a
+    net first appears, never by its name, so that two copies of a block get the same tracks.
     """
-    low, high = pair.lower.pins(), pair.upper.pins()
-    routed_low, routed_high = pair.lower.routed(), pair.upper.routed()
+    near, far = (pair.lower, pair.upper) if pair.lower.kind == "n" else (pair.upper, pair.lower)
+    routed_near, routed_far = near.routed(), far.routed()
     points = pair.points()
     for net, columns in extras.items():
         points[net] |= columns
+    first_seen = {}
+    for routed in (routed_near, routed_far):
+        for column in sorted(routed):
+            first_seen.setdefault(routed[column], (0, column))
+    for net, columns in extras.items():
+        first_seen.setdefault(net, (1, min(columns)))
     spans = {}
     for net, columns in points.items():
         if net in extras or len(columns) > 1:
             spans[net] = (min(columns), max(columns))
         else:
             (column,) = columns
-            if routed_low.get(column) == net and routed_high.get(column) == net:
+            if routed_near.get(column) == net and routed_far.get(column) == net:
                 pair.direct.append(column)
 
     def item(routed, column):
@@ -502,8 +603,8 @@ def route_channel(pair, extras, blocked):
 
     below = defaultdict(set)
     not_zero, not_top = set(), set()
-    for column in sorted(set(low) & set(high)):
-        first, second = item(routed_low, column), item(routed_high, column)
+    for column in sorted(set(near.pins()) & set(far.pins())):
+        first, second = item(routed_near, column), item(routed_far, column)
         if first == second:
             continue
         if first in spans and second in spans:
@@ -513,7 +614,7 @@ def route_channel(pair, extras, blocked):
         elif first in spans:
             not_top.add(first)
 
-    order = sorted(spans, key=lambda net: (spans[net], net))
+    order = sorted(spans, key=lambda net: (spans[net], first_seen[net]))
     track = {}
     used = defaultdict(list)
     met3 = set(blocked)
@@ -536,8 +637,8 @@ def route_channel(pair, extras, blocked):
             index += 1
             continue
 
-        # Break one constraint that lies on a cycle and whose column is free for met3: its upper
-        # pin then drops on met3 from the upper pin track
+        # Break one constraint that lies on a cycle and whose column is free for met3: its pin in
+        # the far row then drops on met3 from that row's pin track
         above = defaultdict(set)
         for net in spans:
             if net not in track:
@@ -556,9 +657,9 @@ def route_channel(pair, extras, blocked):
                     stack.extend(above[net])
             return False
 
-        edges = sorted((len(below[net]), column, net, other) for net in spans if net not in track
-                       for other, column in below[net] if other not in track)
-        for _, column, net, other in edges:
+        edges = sorted((len(below[net]), column, first_seen[net], first_seen[other], net, other)
+                       for net in spans if net not in track for other, column in below[net] if other not in track)
+        for _, column, _, _, net, other in edges:
             if all(abs(column - taken) > 1 for taken in met3) and reaches(net, other):
                 below[net].discard((other, column))
                 pair.drops.add((net, column))
@@ -568,7 +669,8 @@ def route_channel(pair, extras, blocked):
         else:
             raise LayoutError(f"pair {pair.index}: the channel's constraints form a cycle that met3 cannot break")
 
-    # Add an empty top track when the top one would hit a met3 drop or a pin that must stay below it
+    # Add an empty track at the far side when the last one would hit a met3 drop or a pin that
+    # must stay short of it
     top = max(track.values(), default=0)
     on_top = [(spans[net], net) for net, index in track.items() if index == top]
     clash = any(net in not_top for _, net in on_top)
@@ -577,6 +679,8 @@ def route_channel(pair, extras, blocked):
                  for net, column in pair.drops)
     pair.tracks = max(2, top + (2 if clash else 1))
     pair.drops = {(net, column) for net, column in pair.drops if track[net] != pair.tracks - 1}
+    if near is not pair.lower:
+        track = {net: pair.tracks - 1 - index for net, index in track.items()}
     pair.track = track
     pair.spans = spans
     return met3
@@ -670,36 +774,57 @@ def pick(by_count, forced=0):
 
 
 def best_plan(kit, cell):
-    """The picked plan; when none fits, the one nearest a square"""
+    """The picked plan, one that draws blocks listed alike alike when such a plan fits; when
+    none fits, the one nearest a square"""
     widths = {device.name: kit.canvas.mos(device.kind, device.w, device.l, device.nf, orient(device)[2]).width // PITCH
               for device in cell.devices}
-    devices, groups = grouped(cell.devices)
+    segments, marks = twins(cell.devices)
+    devices, groups, segments = grouped(cell.devices, segments)
     blocks = defaultdict(int)
     for device, group in zip(devices, groups):
         blocks[group] += widths[device.name]
     forced = max(blocks.values()) + 2
+    counts = range(1, min(MOST_PAIRS, len(devices)) + 1)
     errors = []
 
-    def attempts(count, offset):
-        found = []
-        for name, split in SPLITS.items():
-            runs = split(devices, groups, widths, count)
-            for turn in (True, False)[:1 if runs is None or len(runs) == 1 else 2]:
-                if runs is None:
-                    continue
-                try:
-                    found.append(plan(kit, cell, runs, offset, turn))
-                except LayoutError as error:
-                    errors.append(f"{count} pairs cut {name}, upper rows {offset} right: {error}")
-        return found
+    def attempt(runs, offset, turn, name):
+        try:
+            return [plan(kit, cell, runs, offset, turn)]
+        except LayoutError as error:
+            errors.append(f"{len(runs)} pairs cut {name}, upper rows {offset} right: {error}")
+            return []
+
+    def by_count(found):
+        counted = defaultdict(list)
+        for layout in found:
+            counted[len(layout.pairs)].append(layout)
+        return [counted[count] for count in sorted(counted)]
 
     # Move the upper rows only when nothing fits unmoved, because that changes which pins share a column
-    counts = range(1, min(MOST_PAIRS, len(cell.devices)) + 1)
     plans = []
     for offset in (0,) + SHIFTS:
-        by_count = [attempts(count, offset) for count in counts]
-        plans += [layout for found in by_count for layout in found]
-        best = pick(by_count, forced)
+        if any(mark is not None for mark in marks):
+            alike, tried = [], set()
+            for count in counts:
+                runs = split_twins(devices, groups, segments, marks, widths, count)
+                key = runs and tuple(tuple(device.name for device in run) for run in runs)
+                if runs is not None and key not in tried:
+                    tried.add(key)
+                    alike += attempt(runs, offset, False, "by twins")
+            plans += alike
+            best = pick(by_count(alike), forced)
+            if best is not None:
+                return best
+        found = []
+        for count in counts:
+            for name, split in SPLITS.items():
+                runs = split(devices, groups, widths, count)
+                if runs is None:
+                    continue
+                for turn in (True, False)[:1 if len(runs) == 1 else 2]:
+                    found += attempt(runs, offset, turn, name)
+        plans += found
+        best = pick(by_count(found), forced)
         if best is not None:
             return best
     if not plans:
