@@ -284,6 +284,15 @@ def test_cell_that_cannot_be_narrower_may_be_flat():
     assert flat.pick([[narrow]]) is None
 
 
+def test_forced_width_raises_the_width_limit():
+    forced = flat.MAX_COLUMNS + 20
+    fits, wider = Outline(forced, forced * 0.46, 100), Outline(forced + 1, forced * 0.46, 90)
+    assert flat.pick([[fits]]) is None
+    assert flat.pick([[fits]], forced) is fits
+    assert flat.pick([[wider, fits]], forced) is fits
+    assert flat.pick([[fits, wider]], forced) is fits
+
+
 def test_matched_devices_share_a_row_side_by_side():
     cell = flat_cells.CELLS["flat_mirror"]
     devices, groups = grouped(cell)

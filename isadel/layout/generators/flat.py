@@ -755,15 +755,16 @@ def plan(kit, cell, runs, offset=0, turn=True):
 def pick(by_count, forced=0):
     """The plan with the least wiring among those that fit, or None.
 
-    by_count holds the plans of one pair count each, fewest pairs first. A plan fits within
-    MAX_COLUMNS when it is within MOST_ASPECT, or when it is hardly wider than the forced width
-    in columns, which its widest matched group or device sets. Each further pair must save
-    PAIR_SAVING of the wiring, because a split moves devices that were drawn side by side into
-    different pairs.
+    by_count holds the plans of one pair count each, fewest pairs first. forced is the width in
+    columns that the widest matched group or device sets. A plan fits when it is no wider than
+    MAX_COLUMNS (or forced, if that is more) and within MOST_ASPECT or hardly wider than forced.
+    Each further pair must save PAIR_SAVING of the wiring, because a split moves devices that
+    were drawn side by side into different pairs.
     """
+    widest = max(MAX_COLUMNS, forced)
     best = None
     for found in by_count:
-        fitting = [layout for layout in found if layout.width <= MAX_COLUMNS
+        fitting = [layout for layout in found if layout.width <= widest
                    and (layout.aspect() <= MOST_ASPECT or layout.width <= (1 + NARROW_SLACK) * forced)]
         if not fitting:
             continue
@@ -829,7 +830,7 @@ def best_plan(kit, cell):
             return best
     if not plans:
         raise LayoutError(f"{cell.name}: no plan could be routed ({'; '.join(errors[:3])})")
-    narrow = [layout for layout in plans if layout.width <= MAX_COLUMNS] or plans
+    narrow = [layout for layout in plans if layout.width <= max(MAX_COLUMNS, forced)] or plans
     return min(narrow, key=lambda layout: (abs(math.log(layout.size()[0] / layout.size()[1])), layout.wiring()))
 
 
