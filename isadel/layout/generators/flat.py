@@ -281,12 +281,12 @@ def twins(devices):
                 break
         else:
             index += 1
-    segments, kinds = [], []
+    segments, marks = [], []
     for index, mark in enumerate(found):
         if index == 0 or mark != found[index - 1]:
-            kinds.append(mark)
-        segments.append(len(kinds) - 1)
-    return segments, kinds
+            marks.append(mark)
+        segments.append(len(marks) - 1)
+    return segments, marks
 
 
 def cuts(groups):
