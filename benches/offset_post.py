@@ -8,20 +8,21 @@ import numpy as np
 
 from isadel import measure
 
-# Cycles measured, and the windows in each relative to its REF edge
+# Cycles measured, the window of each relative to its REF edge, and the quiet stretch after
+# its pulses: it starts a margin after the later pulse ends and must last a least time
 MEASURED = (2, 3, 4, 5)
 WINDOW = (-3e-9, 7e-9)
-QUIET = (2e-9, 7e-9)
+MARGIN = 1e-9
+LEAST_QUIET = 2e-9
 NAMES = ("period", "first", "supply", "icp") + tuple(f"s{cycle}" for cycle in range(1, 6))
 
 
-def width(time, values, level, start, stop):
-    """Width of the one whole pulse that rises inside [start, stop]"""
+def only_pulse(time, values, level, start, stop):
+    """The one whole pulse that rises inside [start, stop]"""
     found = [(rise, fall) for rise, fall in measure.pulses(time, values, level) if start <= rise < stop]
     if len(found) != 1:
         raise measure.MeasureError(f"{len(found)} pulses between {start * 1e9:.2f} and {stop * 1e9:.2f} ns, not one")
-    rise, fall = found[0]
-    return fall - rise
+    return found[0]
 
 
 def analyse(data, schedule):
@@ -36,12 +37,15 @@ def analyse(data, schedule):
     for cycle in MEASURED:
         edge = schedule["first"] + cycle * period
         skew = schedule[f"s{cycle}"]
-        charges.append((skew, measure.integrate(time, net, edge + WINDOW[0], edge + WINDOW[1])))
-        difference = (width(time, up, level, edge + WINDOW[0], edge + QUIET[0])
-                      - width(time, down, level, edge + WINDOW[0], edge + QUIET[0]))
-        widths.append((skew, difference))
-        span = QUIET[1] - QUIET[0]
-        quiet.append(measure.integrate(time, net, edge + QUIET[0], edge + QUIET[1]) / span)
+        start, stop = edge + WINDOW[0], edge + WINDOW[1]
+        charges.append((skew, measure.integrate(time, net, start, stop)))
+        up_pulse = only_pulse(time, up, level, start, stop)
+        down_pulse = only_pulse(time, down, level, start, stop)
+        widths.append((skew, (up_pulse[1] - up_pulse[0]) - (down_pulse[1] - down_pulse[0])))
+        calm = max(up_pulse[1], down_pulse[1]) + MARGIN
+        if stop - calm < LEAST_QUIET:
+            raise measure.MeasureError(f"the pulses of cycle {cycle} leave only {(stop - calm) * 1e9:.2f} ns of quiet")
+        quiet.append(measure.integrate(time, net, calm, stop) / (stop - calm))
 
     # Zero of the charge, and its slope from the two cycles nearest zero skew
     total = measure.zero(charges)

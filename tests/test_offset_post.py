@@ -123,3 +123,14 @@ def test_deck_schedule_matches_the_script():
     deck = (ROOT / "benches" / "offset.sp").read_text()
     for name in post.NAMES:
         assert f'echo "{name} $&{name}"' in deck
+
+
+def test_quiet_stretch_just_long_enough():
+    # Pulses ending 3.9 ns after the edge leave 7 - 3.9 - 1 = 2.1 ns of quiet
+    figures = post.analyse(waveforms(reset=3.9e-9), schedule())
+    assert figures["skew"] == pytest.approx(0, abs=0.05e-12)
+
+
+def test_quiet_stretch_too_short_fails():
+    with pytest.raises(measure.MeasureError):
+        post.analyse(waveforms(reset=4.1e-9), schedule())
