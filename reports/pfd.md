@@ -4,7 +4,7 @@ The `pfd` cell is a tri-state phase-frequency detector built from dynamic flip-f
 
 UPB and DNB are taken from the stage nodes through always-on pass gates. The pass gate delays the complement by about as much as the output inverter delays the true output, so the two cross mid-supply close together. Each reset stack has its own output at the bottom, so UP and DN carry the same gate load in the same places and the detector has no offset of its own.
 
-Start-up arming uses a third flip-flop of the same kind. It is cleared while RST_N is low, and while it is clear both detector flip-flops are held with their state nodes low. The first rising REF edge after RST_N rises sets it and releases the detector flip-flops. At that moment REF is high, so the UP flip-flop cannot fire before REF has fallen and precharged its state node. The first comparison is therefore between the FB edge launched by that REF edge and the next REF edge. FB clocks an unused copy of the arming flip-flop and its first inverter, so REF and FB each drive the same two PMOS and two NMOS gates in every state.
+Start-up arming uses a third flip-flop of the same kind. It is cleared while RST_N is low, and while it is clear both detector flip-flops are held with their state nodes low. The first rising REF edge after RST_N rises sets it and releases the detector flip-flops. At that moment REF is high, so the UP flip-flop cannot fire before REF has fallen and precharged its state node. The first comparison is therefore between the FB edge launched by that REF edge and the next REF edge. FB clocks an unused copy of the arming flip-flop and its first inverter, so REF and FB each drive the same two PMOS and two NMOS gates in every state. Each input presents about 2.0 fF, the gate charge over a full swing of two 0.42/0.35 µm PMOS and two 0.42/0.15 µm NMOS gates from the tt device tables (`isadel.size.model.gate`), about the 2 fF that the line benches place on each detector output.
 
 ## Ports
 
