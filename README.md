@@ -23,6 +23,8 @@ make test       # unit tests, after building the device tables if they are missi
 | `isadel layout vcdl16 vcdl15` | draws, places and routes the lines into `build/gds/` from the same parameter files |
 | `isadel predict` | compares every prediction of the sizing reports with ngspice on the written netlists and with the extracted lines of the last signoff run |
 | `python tools/vcdl_probe.py` | the schematic probe: a 30-sample Monte Carlo run of each sized line (DNL, slow-end spread, supply current) |
+| `isadel netlist dll_ctrl` | writes the netlist of the control cell (charge pump part) from `params/dll_ctrl.yaml` |
+| `python tools/cp_characterise.py --work DIR` | the charge pump's schematic characterisation at the five corners, 30 mismatch samples and the common-mode runs, into `reports/cp.md`; `doc/dll_ctrl.md` describes the cell |
 | `python tools/wiring.py` | extracts the present layouts with `signoff extract` and writes the wiring of each switching net to `params/wiring.yaml`, which the sizing reads |
 | `isadel signoff dllcore` | runs `signoff run signoff/dllcore.toml` unchanged |
 | `python -m isadel.checks.guardring build/gds/vcdl16.gds --top vcdl16` | the guard-ring rule (every delay cell inside a closed p+ ring tied to VSS) |
