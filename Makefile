@@ -3,6 +3,7 @@ PYTHON ?= python3
 VENV := .venv
 BIN := $(VENV)/bin
 CELLS := vcdl16 vcdl15
+BLOCKS := pfd dll_ctrl
 
 .PHONY: all setup lut size size-cold netlists layout check-ring signoff predict test clean
 
@@ -34,10 +35,10 @@ size-cold-%: setup
 
 # Run the package from the tree with -m, so that a patched copy of the project runs its own code
 netlists: setup
-	$(BIN)/python -m isadel.cli netlist $(CELLS) --out build/netlists
+	$(BIN)/python -m isadel.cli netlist $(CELLS) $(BLOCKS) --out build/netlists
 
 layout: setup
-	$(BIN)/python -m isadel.cli layout $(CELLS) --out build/gds
+	$(BIN)/python -m isadel.cli layout $(CELLS) $(BLOCKS) --out build/gds
 
 check-ring: layout
 	$(foreach cell,$(CELLS),$(BIN)/python -m isadel.checks.guardring build/gds/$(cell).gds --top $(cell) &&) true

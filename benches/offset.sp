@@ -8,9 +8,9 @@
 .csparam supply={vdd}
 
 * Skew of the FB edge after the REF edge in each cycle, in seconds. Cycle 0 arms the PFD and
-* carries no FB edge, cycle 1 settles, cycles 2 to 5 are measured.
-.param s1=0 s2=-40p s3=-10p s4=10p s5=40p
-.csparam s1={s1} s2={s2} s3={s3} s4={s4} s5={s5}
+* carries no FB edge, cycle 1 settles, cycles 2 to 7 are measured.
+.param s1=0 s2=-120p s3=-40p s4=-10p s5=10p s6=40p s7=120p
+.csparam s1={s1} s2={s2} s3={s3} s4={s4} s5={s5} s6={s6} s7={s7}
 
 * Tap-like edges at the buffer inputs: the 10-90 % times of a vcdl16 tap at the tt lock
 * controls are 578 ps rising and 467 ps falling, so the ramps run over 720 ps and 580 ps
@@ -26,8 +26,8 @@ Vrst rst_n 0 pwl(0 0 2n 0 2.1n {vdd})
 Ibias vdd ibn 0.1u
 Vcm vcm_in 0 0.45
 
-* REF: a rising edge at first + k period, mid-ramp, for k = 0 to 5
-Vref ref_in 0 pulse(0 {vdd} {first - rise/2} {rise} {fall} {period/2 - rise/2 - fall/2} {period} 6)
+* REF: a rising edge at first + k period, mid-ramp, for k = 0 to 7
+Vref ref_in 0 pulse(0 {vdd} {first - rise/2} {rise} {fall} {period/2 - rise/2 - fall/2} {period} 8)
 
 * FB: one rising edge per cycle from cycle 1 on, at its skew
 Vfb fb_in 0 pwl(0 0
@@ -40,7 +40,11 @@ Vfb fb_in 0 pwl(0 0
 + {first + 4*period + s4 - rise/2} 0 {first + 4*period + s4 + rise/2} {vdd}
 + {first + 4.5*period + s4 - fall/2} {vdd} {first + 4.5*period + s4 + fall/2} 0
 + {first + 5*period + s5 - rise/2} 0 {first + 5*period + s5 + rise/2} {vdd}
-+ {first + 5.5*period + s5 - fall/2} {vdd} {first + 5.5*period + s5 + fall/2} 0)
++ {first + 5.5*period + s5 - fall/2} {vdd} {first + 5.5*period + s5 + fall/2} 0
++ {first + 6*period + s6 - rise/2} 0 {first + 6*period + s6 + rise/2} {vdd}
++ {first + 6.5*period + s6 - fall/2} {vdd} {first + 6.5*period + s6 + fall/2} 0
++ {first + 7*period + s7 - rise/2} 0 {first + 7*period + s7 + rise/2} {vdd}
++ {first + 7.5*period + s7 - fall/2} {vdd} {first + 7.5*period + s7 + fall/2} 0)
 
 * Detector buffers of tap 0 and tap 16, their phase outputs loaded like PH1, and the extracted
 * detector routes of vcdl16 (params/wiring.yaml, group detector)
@@ -63,7 +67,7 @@ Ccm cm 0 1p
 .control
 set noaskquit
 set num_threads=1
-tran 2p 63n 0 10p
+tran 2p 83n 0 10p
 set wr_singlescale
 set wr_vecnames
 wrdata offset.dat v(up) v(dn) i(vsump) i(vsumn) v(cm)
@@ -78,6 +82,8 @@ echo "s2 $&s2" >> offset.schedule
 echo "s3 $&s3" >> offset.schedule
 echo "s4 $&s4" >> offset.schedule
 echo "s5 $&s5" >> offset.schedule
+echo "s6 $&s6" >> offset.schedule
+echo "s7 $&s7" >> offset.schedule
 echo "offset: waveforms and schedule written"
 .endc
 .end

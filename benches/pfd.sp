@@ -11,15 +11,8 @@
 * KLU, with the default tolerances written out
 .options klu reltol=1e-3 abstol=1e-12 vntol=1e-6
 
-* Detector buffer of a line tap, as in the lines' tap buffers
-.subckt detector A Y P VDD VSS
-XP1 X A VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35
-XN1 X A VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15
-XP2 Y X VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35
-XN2 Y X VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15
-XP3 P X VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35
-XN3 P X VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15
-.ends detector
+* Detector buffers from the line's netlist; only its tap buffer is used here
+.include $ROOT/netlists/vcdl16.spice
 
 * Supplies, the PFD on its own
 Vpfd vpfd 0 {vdd}
@@ -79,10 +72,14 @@ Vfb afb 0 pwl(
 * RST_N released at 7.9 ns while REF is high, so REF edge 1 at 15 ns arms the PFD
 Vrst rst_n 0 pwl(0 0 7.85n 0 7.95n {vdd})
 
-Xref aref yref ref vdrv 0 detector
-Xfb afb yfb fb vdrv 0 detector
+Xref aref yref ref vdrv 0 vcdl16_tapbuf
+Xfb afb yfb fb vdrv 0 vcdl16_tapbuf
 Cyref yref 0 10f
 Cyfb yfb 0 10f
+
+* Extracted detector routes of vcdl16 (params/wiring.yaml, group detector)
+Croute_ref ref 0 10.571f
+Croute_fb fb 0 10.111f
 
 Xpfd ref fb rst_n up upb dn dnb vpfd 0 pfd
 

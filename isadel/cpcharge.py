@@ -1,8 +1,8 @@
 """Charge pump waveform figures"""
 
-from pathlib import Path
-
 import numpy as np
+
+from . import measure
 
 COLUMNS = ("time", "v(up)", "v(dn)", "i(vsump)", "i(vsumn)")
 
@@ -15,56 +15,35 @@ FLAT_NS = (0.3, 0.8)
 PERIOD_NS = 10.0
 
 
-class CpDataError(Exception):
+class CpDataError(measure.MeasureError):
     pass
 
 
 def read(path):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, checked against COLUMNS"""
-    path = Path(path)
-    if not path.is_file():
-        raise CpDataError(f"waveform file {path} not found")
-    lines = path.read_text().splitlines()
-    if not lines:
-        raise CpDataError(f"{path} is empty")
-    header = lines[0].split()
-    if tuple(name.lower() for name in header) != COLUMNS:
-        raise CpDataError(f"{path}: columns {header} are not {list(COLUMNS)}")
-    rows = [line.split() for line in lines[1:] if line.strip()]
-    if len(rows) < 2 or any(len(row) != len(COLUMNS) for row in rows):
-        raise CpDataError(f"{path}: expected at least two rows of {len(COLUMNS)} numbers")
+    """Columns of the bench's wrdata file, checked against COLUMNS"""
     try:
-        rows = np.array(rows, dtype=float)
-    except ValueError as error:
-        raise CpDataError(f"{path}: {error}") from None
-    if not np.all(np.isfinite(rows)):
-        raise CpDataError(f"{path}: holds a value that is not a finite number")
-    if np.any(np.diff(rows[:, 0]) < 0):
-        raise CpDataError(f"{path}: time runs backwards")
-    return {name: rows[:, index] for index, name in enumerate(COLUMNS)}
+        data = measure.read_wrdata(path)
+    except measure.MeasureError as error:
+        raise CpDataError(str(error)) from None
+    if tuple(name.lower() for name in data) != COLUMNS:
+        raise CpDataError(f"{path}: columns {list(data)} are not {list(COLUMNS)}")
+    return {name: values for name, values in zip(COLUMNS, data.values())}
 
 
 def charge(time, current, start, stop):
-    """Trapezoidal integral of current from start to stop (s), which must lie inside the data"""
-    # Allow a femtosecond at either end, where ngspice's last time point and the window's sum differ
-    # in the last digit
-    slack = 1e-15
-    if not (time[0] - slack <= start < stop <= time[-1] + slack):
-        raise CpDataError(f"window {start:g} to {stop:g} s lies outside the waveform "
-                          f"({time[0]:g} to {time[-1]:g} s)")
-    start, stop = max(start, time[0]), min(stop, time[-1])
-    inside = (time > start) & (time < stop)
-    points = np.concatenate(([start], time[inside], [stop]))
-    values = np.interp(points, time, current)
-    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(points)))
+    """Integral of current from start to stop (s), which must lie inside the data"""
+    try:
+        return measure.integrate(time, current, start, stop)
+    except measure.MeasureError as error:
+        raise CpDataError(str(error)) from None
 
 
 def worst(values):
     """The value of largest magnitude, with its sign"""
-    values = list(values)
-    if not values:
-        raise CpDataError("no values to take the worst of")
-    return max(values, key=abs)
+    try:
+        return measure.worst(values)
+    except measure.MeasureError as error:
+        raise CpDataError(str(error)) from None
 
 
 def figures(data):

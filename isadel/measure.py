@@ -75,8 +75,13 @@ def integrate(time, values, start, stop):
     """Trapezoid integral of values over [start, stop], the ends interpolated"""
     if not start < stop:
         raise MeasureError(f"window [{start:g}, {stop:g}] is empty")
-    if start < time[0] or stop > time[-1]:
+
+    # Allow a femtosecond at either end, where a window's sum and ngspice's last time point can
+    # differ in the last digit
+    slack = 1e-15
+    if start < time[0] - slack or stop > time[-1] + slack:
         raise MeasureError(f"window [{start:g}, {stop:g}] leaves the data [{time[0]:g}, {time[-1]:g}]")
+    start, stop = max(start, time[0]), min(stop, time[-1])
     inside = (time > start) & (time < stop)
     t = np.concatenate(([start], time[inside], [stop]))
     y = np.concatenate(([np.interp(start, time, values)], values[inside], [np.interp(stop, time, values)]))

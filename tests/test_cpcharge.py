@@ -81,17 +81,17 @@ def test_schedule_matches_the_bench():
 
 
 def test_missing_file_fails(tmp_path):
-    with pytest.raises(CpDataError, match="not found"):
+    with pytest.raises(CpDataError, match="no such waveform file"):
         cpcharge.read(tmp_path / "none.dat")
 
 
 @pytest.mark.parametrize("text, words", [
-    ("", "is empty"),
+    ("", "no data"),
     ("time v(up) v(dn) i(vsumn) i(vsump)\n0 0 0 0 0\n1e-9 0 0 0 0\n", "are not"),
-    ("time v(up) v(dn) i(vsump) i(vsumn)\n0 0 0 0 0\n1e-9 0 x 0 0\n", "could not convert"),
-    ("time v(up) v(dn) i(vsump) i(vsumn)\n0 0 0 0 0\n1e-9 0 0 0\n", "two rows of 5 numbers"),
-    ("time v(up) v(dn) i(vsump) i(vsumn)\n0 0 0 0 0\n1e-9 0 0 nan 0\n", "finite number"),
-    ("time v(up) v(dn) i(vsump) i(vsumn)\n2e-9 0 0 0 0\n1e-9 0 0 0 0\n", "time runs backwards"),
+    ("time v(up) v(dn) i(vsump) i(vsumn)\n0 0 0 0 0\n1e-9 0 x 0 0\n", "not a number"),
+    ("time v(up) v(dn) i(vsump) i(vsumn)\n0 0 0 0 0\n1e-9 0 0 0\n", "fields"),
+    ("time v(up) v(dn) i(vsump) i(vsumn)\n0 0 0 0 0\n1e-9 0 0 nan 0\n", "not finite"),
+    ("time v(up) v(dn) i(vsump) i(vsumn)\n2e-9 0 0 0 0\n1e-9 0 0 0 0\n", "does not rise"),
 ])
 def test_garbled_file_fails(tmp_path, text, words):
     path = tmp_path / "cp.dat"
@@ -107,7 +107,7 @@ def test_short_waveform_fails(tmp_path):
     lines = path.read_text().splitlines()
     kept = [line for line in lines[1:] if float(line.split()[0]) < 115e-9]
     path.write_text("\n".join(lines[:1] + kept) + "\n")
-    with pytest.raises(CpDataError, match="outside the waveform"):
+    with pytest.raises(CpDataError, match="leaves the data"):
         cpcharge.figures(cpcharge.read(path))
 
 

@@ -16,7 +16,7 @@ post = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(post)
 
 PERIOD, FIRST, VDD = 10e-9, 5e-9, 1.2
-SKEWS = (0.0, -40e-12, -10e-12, 10e-12, 40e-12)
+SKEWS = (0.0, -120e-12, -40e-12, -10e-12, 10e-12, 40e-12, 120e-12)
 
 
 def schedule(skews=SKEWS, icp=0.5e-6):
@@ -39,7 +39,7 @@ def waveforms(skews=SKEWS, up_current=0.5e-6, down_current=0.5e-6, reset=100e-12
     FB lags REF by the cycle's skew; the UP path is delay_offset slower than the DN path, so UP
     pulses end at the same reset but start late. quiet_current flows into SUMP at all times.
     """
-    time = np.arange(0, 63e-9, 2e-12)
+    time = np.arange(0, 83e-9, 2e-12)
     up, down = np.zeros_like(time), np.zeros_like(time)
     for cycle, skew in enumerate(skews, start=1):
         ref = FIRST + cycle * PERIOD + delay_offset
@@ -75,13 +75,13 @@ def quiet_for(skew):
 
 
 def test_zero_just_inside_the_skew_range():
-    figures = post.analyse(waveforms(quiet_current=quiet_for(39e-12)), schedule())
-    assert figures["skew"] == pytest.approx(39e-12, rel=0.02)
+    figures = post.analyse(waveforms(quiet_current=quiet_for(119e-12)), schedule())
+    assert figures["skew"] == pytest.approx(119e-12, rel=0.02)
 
 
 def test_zero_past_the_skew_range_fails():
     with pytest.raises(measure.NoZero):
-        post.analyse(waveforms(quiet_current=quiet_for(41e-12)), schedule())
+        post.analyse(waveforms(quiet_current=quiet_for(121e-12)), schedule())
 
 
 def test_reversed_pump_fails():
@@ -126,11 +126,12 @@ def test_deck_schedule_matches_the_script():
 
 
 def test_quiet_stretch_just_long_enough():
-    # Pulses ending 3.9 ns after the edge leave 7 - 3.9 - 1 = 2.1 ns of quiet
-    figures = post.analyse(waveforms(reset=3.9e-9), schedule())
+    # Pulses ending 3.8 ns after the later edge leave 7 - 0.12 - 3.8 - 1 = 2.08 ns of quiet in the
+    # cycle of 120 ps skew
+    figures = post.analyse(waveforms(reset=3.8e-9), schedule())
     assert figures["skew"] == pytest.approx(0, abs=0.05e-12)
 
 
 def test_quiet_stretch_too_short_fails():
     with pytest.raises(measure.MeasureError):
-        post.analyse(waveforms(reset=4.1e-9), schedule())
+        post.analyse(waveforms(reset=3.9e-9), schedule())
