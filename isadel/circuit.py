@@ -34,11 +34,12 @@ class Device:
 
 @dataclass
 class Cell:
-    """A flat cell: ports in order and its devices"""
+    """A flat cell: ports in order, its devices, and the nets that swing rail to rail every cycle"""
 
     name: str
     ports: list
     devices: list = field(default_factory=list)
+    switching: set = field(default_factory=set)
 
     def add(self, name, kind, d, g, s, b, size):
         if any(device.name == name for device in self.devices):

@@ -161,4 +161,7 @@ def cell(params):
     dump_buffer(built, devices)
     common_mode(built, devices)
     reset(built, devices)
+
+    # Keep the switch drives apart from the bias and cascode nets in the layout
+    built.switching = {"UP", "UPB", "DN", "DNB", "RST_N", "RST"}
     return built
