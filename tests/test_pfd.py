@@ -35,7 +35,7 @@ def cli(*args):
 
 def bench(cell_text, folder, rst=None):
     """Run benches/pfd.sp at tt on the given cell text and return ngspice's output"""
-    body = BENCH.read_text().split("\n", 1)[1]
+    body = BENCH.read_text().split("\n", 1)[1].replace("$ROOT", str(ROOT))
     if rst:
         body = re.sub(r"^Vrst .*$", rst, body, flags=re.MULTILINE)
     deck = "\n".join([
