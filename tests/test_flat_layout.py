@@ -230,6 +230,98 @@ def test_pin_on_its_own_rail_keeps_other_nets_off_its_track():
     assert pair.direct == [5]
 
 
+def switching_neighbours(pair, switching):
+    """Switching and other signal nets on neighbouring tracks whose spans overlap"""
+    found = []
+    for net, index in pair.track.items():
+        for other, place in pair.track.items():
+            if net in switching and other not in switching | {"VDD", "VSS"} and abs(place - index) == 1:
+                (first, last), (start, end) = pair.spans[net], pair.spans[other]
+                if min(last, end) >= max(first, start):
+                    found.append((net, other))
+    return found
+
+
+def test_switching_nets_get_shielded_bands():
+    lower = Pins("n", {1: "UP", 3: "A", 5: "DN", 7: "B", 9: "A", 11: "UP", 13: "DN"})
+    upper = Pins("p", {1: "UPB", 3: "B", 5: "DNB", 7: "C", 10: "C", 12: "UPB", 14: "DNB"})
+    switching = {"UP", "UPB", "DN", "DNB"}
+    pair = flat.Pair(0, lower, upper)
+    flat.route_channel(pair, {}, [], switching, 16)
+    shields = [index for index, *_ in pair.shields]
+    print(f"tracks {pair.track}, shields {pair.shields}, drops {pair.drops}")
+    assert switching_neighbours(pair, switching) == []
+    assert shields and not set(shields) & set(pair.track.values())
+    for net in switching:
+        for other in "ABC":
+            low, high = sorted((pair.track[net], pair.track[other]))
+            assert any(low < shield < high for shield in shields)
+    assert all((first, last, column) == (0, 14, 0) for _, first, last, column in pair.shields)
+    check_channel(pair)
+
+
+def test_channel_without_switching_nets_has_no_shield():
+    for switching in (set(), {"UP"}):
+        pair = flat.Pair(0, Pins("n", {1: "A", 4: "B", 6: "A"}), Pins("p", {1: "B", 4: "C", 8: "C"}))
+        flat.route_channel(pair, {}, [], switching, 10)
+        print(f"switching {switching}: tracks {pair.track}, shields {pair.shields}")
+        assert pair.shields == []
+
+
+def test_only_switching_nets_and_rails_need_no_shield():
+    pair = flat.Pair(0, Pins("n", {1: "UP", 4: "VDD"}), Pins("p", {1: "UPB", 4: "UP", 6: "VDD"}))
+    flat.route_channel(pair, {}, [], {"UP", "UPB"}, 10)
+    print(f"tracks {pair.track}, shields {pair.shields}")
+    assert pair.shields == []
+
+
+def test_crossing_between_bands_drops_on_met3():
+    # UP must sit under A at column 3 and over B at column 9, so one band breaks a constraint
+    lower = Pins("n", {3: "UP", 9: "B", 12: "A"})
+    upper = Pins("p", {3: "A", 9: "UP", 12: "B"})
+    pair = flat.Pair(0, lower, upper)
+    flat.route_channel(pair, {}, [], {"UP"}, 16)
+    print(f"tracks {pair.track}, shields {pair.shields}, drops {pair.drops}")
+    assert len(pair.drops) == 1
+    assert switching_neighbours(pair, {"UP"}) == []
+    check_channel(pair)
+
+
+def test_crossing_between_bands_without_met3_room_is_refused():
+    lower = Pins("n", {3: "UP", 9: "B", 12: "A"})
+    upper = Pins("p", {3: "A", 9: "UP", 12: "B"})
+    with pytest.raises(flat.LayoutError, match="no met3 column to keep switching net"):
+        flat.route_channel(flat.Pair(0, lower, upper), {}, [2, 4, 8, 10, 13], {"UP"}, 16)
+
+
+def test_shield_needs_a_free_edge_column():
+    lower = Pins("n", {0: "A", 2: "UP", 4: "A"})
+    upper = Pins("p", {2: "B", 5: "B", 7: "UP", 9: "C"})
+    for width, refused in ((11, False), (10, True)):
+        pair = flat.Pair(0, lower, upper)
+        if refused:
+            with pytest.raises(flat.LayoutError, match="both edge columns hold pins"):
+                flat.route_channel(pair, {}, [], {"UP"}, width)
+        else:
+            flat.route_channel(pair, {}, [], {"UP"}, width)
+            print(f"width {width}: shields {pair.shields}")
+            assert [column for *_, column in pair.shields] == [width - 1]
+
+
+def test_switching_cell_is_drawn_with_shields(tmp_path):
+    cell = flat_cells.CELLS["flat_switch"]
+    quiet = flat.best_plan(cells.Kit(), cell)
+    noisy = replace(cell, switching={"EN", "ENB"})
+    layout = flat.best_plan(cells.Kit(), noisy)
+    print(f"flat_switch: {layout.width} columns, shields {[pair.shields for pair in layout.pairs]}")
+    assert not any(pair.shields for pair in quiet.pairs)
+    assert any(pair.shields for pair in layout.pairs)
+    for pair in layout.pairs:
+        assert switching_neighbours(pair, noisy.switching) == []
+    built, drawn, top = draw(noisy, tmp_path)
+    assert labels(drawn, top) == labels(*draw(cell, tmp_path / "plain")[1:])
+
+
 # Choice among plans
 @dataclass
 class Outline:

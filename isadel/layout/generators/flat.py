@@ -1,7 +1,8 @@
 """Flat transistor cells"""
 
+import itertools
 import math
-from collections import defaultdict
+from collections import Counter, defaultdict
 from dataclasses import dataclass, field
 
 from ... import circuit
@@ -156,6 +157,7 @@ class Pair:
     spans: dict = field(default_factory=dict)
     direct: list = field(default_factory=list)
     drops: set = field(default_factory=set)
+    shields: list = field(default_factory=list)
 
     @property
     def height(self):
@@ -568,7 +570,39 @@ def choose_ports(pairs, ports, width):
     return sides
 
 
-def route_channel(pair, extras, blocked):
+def split_bands(below, noisy, near, far, first_seen):
+    """Switching nets of a channel in a band at the NMOS row's side and a band at the other.
+
+    Every constraint that ends up pointing from one band into another must be broken on met3,
+    so the split with fewest of them wins. Then fewer bands (and shields) win, then fewer
+    switching pins whose drops cross the other nets' band.
+    """
+    names = sorted(noisy, key=lambda net: first_seen[net])
+    near_pins, far_pins = (Counter(net for net in row.routed().values() if net in noisy) for row in (near, far))
+    best = None
+    for choice in itertools.product((0, 2), repeat=len(names)):
+        band = dict(zip(names, choice))
+        place = lambda net: band.get(net, 1)
+        broken = sum(1 for net in below for other, _ in below[net] if place(other) > place(net))
+        used = len(set(choice))
+        crossing = sum(far_pins[net] if band[net] == 0 else near_pins[net] for net in names)
+        cost = (broken, used, crossing)
+        if best is None or cost < best[0]:
+            best = (cost, band)
+    band = best[1]
+    return [{net for net in names if band[net] == 0}, {net for net in names if band[net] == 2}]
+
+
+def tie_column(pair, width):
+    """Column where met1 can run from the NMOS rail to the shield: a cell edge without pins"""
+    taken = set(pair.lower.pins()) | set(pair.upper.pins())
+    for column in (0, width - 1):
+        if column not in taken:
+            return column
+    raise LayoutError(f"pair {pair.index}: both edge columns hold pins, so the shield cannot be tied to VSS")
+
+
+def route_channel(pair, extras, blocked, switching=frozenset(), width=None):
     """Tracks of the channel's nets by the left-edge rule under the vertical constraints.
 
     Tracks are counted from the NMOS row, so that a pair and its mirror image are routed alike.
@@ -576,6 +610,9 @@ def route_channel(pair, extras, blocked):
     NMOS row. A cycle of those constraints is broken on met3 (see below). blocked holds the met3
     columns of the supply straps and of the nets that pass through the pair. Ties go by where a
     net first appears, never by its name, so that two copies of a block get the same tracks.
+
+    When the channel holds switching nets and other signal nets, the switching nets get a band
+    of their own at one side, and a VSS shield track separates it from the rest.
     """
     near, far = (pair.lower, pair.upper) if pair.lower.kind == "n" else (pair.upper, pair.lower)
     routed_near, routed_far = near.routed(), far.routed()
@@ -619,11 +656,40 @@ def route_channel(pair, extras, blocked):
     used = defaultdict(list)
     met3 = set(blocked)
     index = 0
+
+    # Split the channel into bands, and break on met3 every constraint that points back across them
+    noisy = {net for net in spans if net in switching}
+    quiet = {net for net in spans if net not in switching and net not in RAILS.values()}
+    bands = [set(spans)]
+    shields = []
+    if noisy and quiet:
+        low, high = split_bands(below, noisy, near, far, first_seen)
+        bands = [band for band in (low, set(spans) - noisy, high) if band]
+        place = {net: number for number, band in enumerate(bands) for net in band}
+        for net in sorted(spans, key=lambda net: first_seen[net]):
+            for other, column in sorted(below[net], key=lambda edge: (edge[1], first_seen[edge[0]])):
+                if place[other] <= place[net]:
+                    continue
+                if any(abs(column - taken) <= 1 for taken in met3):
+                    raise LayoutError(f"pair {pair.index}: no met3 column to keep switching net "
+                                      f"{net if net in noisy else other} apart at column {column}")
+                below[net].discard((other, column))
+                pair.drops.add((net, column))
+                not_top.add(other)
+                met3.add(column)
+    band = bands.pop(0)
+
     while len(track) < len(spans):
+        # Leave a track for a shield when a band is done
+        if not band - set(track):
+            band = bands.pop(0)
+            shields.append(index)
+            index += 1
+
         def ready(net):
             return all(other in track and track[other] < index for other, _ in below[net])
 
-        waiting = [net for net in order if net not in track and ready(net)]
+        waiting = [net for net in order if net in band and net not in track and ready(net)]
         candidates = [net for net in waiting if not (index == 0 and net in not_zero)]
         if candidates:
             for net in candidates:
@@ -640,7 +706,7 @@ def route_channel(pair, extras, blocked):
         # Break one constraint that lies on a cycle and whose column is free for met3: its pin in
         # the far row then drops on met3 from that row's pin track
         above = defaultdict(set)
-        for net in spans:
+        for net in band:
             if net not in track:
                 for other, column in below[net]:
                     if other not in track:
@@ -658,7 +724,7 @@ def route_channel(pair, extras, blocked):
             return False
 
         edges = sorted((len(below[net]), column, first_seen[net], first_seen[other], net, other)
-                       for net in spans if net not in track for other, column in below[net] if other not in track)
+                       for net in band if net not in track for other, column in below[net] if other not in track)
         for _, column, _, _, net, other in edges:
             if all(abs(column - taken) > 1 for taken in met3) and reaches(net, other):
                 below[net].discard((other, column))
@@ -681,8 +747,16 @@ def route_channel(pair, extras, blocked):
     pair.drops = {(net, column) for net, column in pair.drops if track[net] != pair.tracks - 1}
     if near is not pair.lower:
         track = {net: pair.tracks - 1 - index for net, index in track.items()}
+        shields = [pair.tracks - 1 - index for index in shields]
     pair.track = track
     pair.spans = spans
+
+    # Run each shield along the switching nets and out to its tie at the cell edge
+    if shields:
+        column = tie_column(pair, width)
+        reach = [spans[net] for net in noisy] + [(column, column)]
+        first, last = min(first for first, _ in reach), max(last for _, last in reach)
+        pair.shields = [(index, first, last, column) for index in shields]
     return met3
 
 
@@ -724,6 +798,11 @@ def measure(layout):
                     wires[net] += abs(pin - pair.channel(pair.track[net])) * PITCH
         for column in pair.direct:
             wires[pair.lower.routed()[column]] += (pair.high_pin - pair.low_pin) * PITCH
+        rail = pair.base if pair.lower.kind == "n" else pair.top - 1
+        for index, first, last, column in pair.shields:
+            wires["VSS"] += (last - first) * PITCH
+        if pair.shields:
+            wires["VSS"] += max(abs(pair.channel(index) - rail) for index, *_ in pair.shields) * PITCH
     for net, (column, low, high) in layout.risers.items():
         tracks = [pair.channel(pair.track[net]) for pair in layout.pairs if net in pair.track]
         wires[net] += (max(tracks) - min(tracks)) * PITCH
@@ -744,7 +823,7 @@ def plan(kit, cell, runs, offset=0, turn=True):
             if index == pair.index:
                 extras[net].add(0 if side == "left" else width - 1)
         passing = [0, width - 1] + [column for column, low, high in risers.values() if low <= pair.index <= high]
-        route_channel(pair, extras, passing)
+        route_channel(pair, extras, passing, cell.switching, width)
         pair.base = base
         base = pair.top
     layout = Plan(pairs, width, risers, ports)
@@ -896,6 +975,18 @@ def draw(kit, cell, name=None):
             left = 0 if first == 0 else None
             right = width * PITCH if last == width - 1 else None
             builder.segment(pair.channel(index), first, last, left=left, right=right)
+
+        # Draw the shields and tie them to the NMOS rail in their edge column
+        rail = pair.base if pair.lower.kind == "n" else pair.top - 1
+        for index, first, last, column in pair.shields:
+            shield = pair.channel(index)
+            left = 0 if first == 0 else None
+            right = width * PITCH if last == width - 1 else None
+            builder.segment(shield, first, last, left=left, right=right)
+            builder.via1(column, shield)
+        if pair.shields:
+            tracks = [pair.channel(index) for index, *_ in pair.shields] + [rail]
+            builder.column_wire(pair.shields[0][3], min(tracks), max(tracks))
 
     # Join nets that cross pairs on met3
     for net, (column, low, high) in layout.risers.items():

@@ -16,6 +16,10 @@ Sources on the row's own rail run straight into it. A device whose drain alone i
 
 In the channel each net has one met2 track, and met1 runs from every pin to its track. Tracks are packed by the left-edge rule. Where both rows have pins of different nets in one column, the NMOS row's net takes the track nearer the NMOS row. When those constraints form a cycle, one pin of the PMOS row drops on met3 from its pin track instead. A net with pins in more than one pair climbs on a met3 column through the pairs between, and the supply rails of several pairs are joined on met3 at the cell's edges (VSS on the left, VDD on the right).
 
+A cell can name its switching nets (`Cell.switching`, the nets that swing rail to rail every cycle, such as the switch drives of `dll_ctrl`). In a channel that holds switching nets and other signal nets, the switching nets are packed into a band of their own at the NMOS side or the PMOS side of the channel, or into one band at each side, and a VSS shield track on met2 runs between each band and the other nets. The split is chosen so that as few column constraints as possible point across a band. Those that do are broken on met3 like a cycle, and a plan that has no free met3 column for one is dropped. Each shield runs along the switching tracks to a cell edge, where a met1 column ties it to the NMOS rail. Supply nets may sit next to a switching track. Cells that name no switching nets are drawn exactly as before.
+
+In `dll_ctrl` this moved the extracted coupling from the switch drives to the bias, cascode and summing nets from 66.2 fF in total to 27.2 fF (capacitance-only extraction), at the same 8 row pairs and 170 columns and 2.3 µm more height. The coupling that remains comes from met1 drops, met3 drops and risers that cross tracks, and from met1 and poly inside the rows. It is led by DN to VCN (1.8 fF), UP to DUMP (1.6 fF) and RST to SUMP (1.5 fF).
+
 Every signal port runs along its track to the nearer left or right edge and is labelled there on met2. VDD and VSS are labelled on their met1 rails.
 
 ## Placement
