@@ -78,8 +78,9 @@ Cyref yref 0 10f
 Cyfb yfb 0 10f
 
 * Extracted detector routes of vcdl16 (params/wiring.yaml, group detector)
-Croute_ref ref 0 10.571f
-Croute_fb fb 0 10.111f
+.param croute_ref=10.571f croute_fb=10.111f
+Croute_ref ref 0 {croute_ref}
+Croute_fb fb 0 {croute_fb}
 
 Xpfd ref fb rst_n up upb dn dnb vpfd 0 pfd
 

@@ -7,14 +7,11 @@ PORTS = ["REF", "FB", "RST_N", "UP", "UPB", "DN", "DNB", "VDD", "VSS"]
 ROLES = {
     "clock_p": "p",
     "clock_n": "n",
-    "input_n": "n",
     "enable_p": "p",
     "enable_n": "n",
     "eval_n": "n",
     "restore_p": "p",
     "reset_n": "n",
-    "nor_p": "p",
-    "nor_n": "n",
     "out_p": "p",
     "out_n": "n",
     "pass_p": "p",
@@ -24,7 +21,7 @@ ROLES = {
 }
 
 
-def flip_flop(cell, devices, prefix, clock, hold, state, output, clock_n="clock_n"):
+def flip_flop(cell, devices, prefix, clock, hold, state, output):
     """Dynamic flip-flop with D tied high: output falls on a rising clock edge and rises again once
     the state node is discharged"""
     above, below = f"P{prefix}", f"N{prefix}"
@@ -39,7 +36,7 @@ def flip_flop(cell, devices, prefix, clock, hold, state, output, clock_n="clock_
     # Evaluate on the rising clock, restore once the state node is discharged
     cell.add(f"{prefix}PR", "p", output, state, "VDD", "VDD", devices["restore_p"])
     cell.add(f"{prefix}NE", "n", output, state, below, "VSS", devices["eval_n"])
-    cell.add(f"{prefix}NC", "n", below, clock, "VSS", "VSS", devices[clock_n])
+    cell.add(f"{prefix}NC", "n", below, clock, "VSS", "VSS", devices["clock_n"])
 
 
 def inverter(cell, devices, prefix, a, y, kind="logic"):
@@ -71,22 +68,17 @@ def cell(params):
     inverter(pfd, devices, "IF", "QBF", "ARMF")
 
     # UP and DN flip-flops, held until armed. Released while REF is still high, the UP flip-flop
-    # cannot fire before REF has fallen and precharged its state node. The clock NMOS is larger
-    # than the rest, because its threshold mismatch over the slope of the input edge sets when
-    # each pulse starts.
-    flip_flop(pfd, devices, "U", "REF", "HOLD", "XU", "QBU", "input_n")
-    flip_flop(pfd, devices, "D", "FB", "HOLD", "XD", "QBD", "input_n")
+    # cannot fire before REF has fallen and precharged its state node.
+    flip_flop(pfd, devices, "U", "REF", "HOLD", "XU", "QBU")
+    flip_flop(pfd, devices, "D", "FB", "HOLD", "XD", "QBD")
 
-    # Reset both state nodes from one NOR of the stage nodes, high while UP and DN are both high.
-    # The PMOS stack is doubled with the gate order swapped, so neither input sits at the top.
-    pfd.add("RPU", "p", "RMU", "QBU", "VDD", "VDD", devices["nor_p"])
-    pfd.add("RPD", "p", "RST", "QBD", "RMU", "VDD", devices["nor_p"])
-    pfd.add("RQD", "p", "RMD", "QBD", "VDD", "VDD", devices["nor_p"])
-    pfd.add("RQU", "p", "RST", "QBU", "RMD", "VDD", devices["nor_p"])
-    pfd.add("RNU", "n", "RST", "QBU", "VSS", "VSS", devices["nor_n"])
-    pfd.add("RND", "n", "RST", "QBD", "VSS", "VSS", devices["nor_n"])
-    pfd.add("URS", "n", "XU", "RST", "VSS", "VSS", devices["reset_n"])
-    pfd.add("DRS", "n", "XD", "RST", "VSS", "VSS", devices["reset_n"])
+    # Discharge both state nodes while UP and DN are high. Each stack has its own output at the
+    # bottom, so that UP and DN carry the same gate load in the same places and the detector
+    # keeps no offset of its own.
+    pfd.add("URT", "n", "XU", "DN", "RU", "VSS", devices["reset_n"])
+    pfd.add("URB", "n", "RU", "UP", "VSS", "VSS", devices["reset_n"])
+    pfd.add("DRT", "n", "XD", "UP", "RD", "VSS", devices["reset_n"])
+    pfd.add("DRB", "n", "RD", "DN", "VSS", "VSS", devices["reset_n"])
 
     # Outputs
     outputs(pfd, devices, "U", "QBU", "UP", "UPB")
