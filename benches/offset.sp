@@ -67,7 +67,7 @@ Ccm cm 0 1p
 .control
 set noaskquit
 set num_threads=1
-tran 2p 83n 0 10p
+tran 2p 85n 0 10p
 set wr_singlescale
 set wr_vecnames
 wrdata offset.dat v(up) v(dn) i(vsump) i(vsumn) v(cm)

@@ -8,10 +8,11 @@ import numpy as np
 
 from isadel import measure
 
-# Cycles measured, the window of each relative to its REF edge, and the quiet stretch after
-# its pulses: it starts a margin after the later pulse ends and must last a least time
+# Cycles measured, the window of each relative to its REF edge at the buffer input, and the
+# quiet stretch after its pulses: it starts a margin after the later pulse ends and must last a
+# least time. The pulses start about 2.5 ns after the buffer inputs on the extracted cells.
 MEASURED = (2, 3, 4, 5, 6, 7)
-WINDOW = (-3e-9, 7e-9)
+WINDOW = (-1e-9, 9e-9)
 MARGIN = 1e-9
 LEAST_QUIET = 2e-9
 NAMES = ("period", "first", "supply", "icp") + tuple(f"s{cycle}" for cycle in range(1, 8))

@@ -39,7 +39,7 @@ def waveforms(skews=SKEWS, up_current=0.5e-6, down_current=0.5e-6, reset=100e-12
     FB lags REF by the cycle's skew; the UP path is delay_offset slower than the DN path, so UP
     pulses end at the same reset but start late. quiet_current flows into SUMP at all times.
     """
-    time = np.arange(0, 83e-9, 2e-12)
+    time = np.arange(0, 85e-9, 2e-12)
     up, down = np.zeros_like(time), np.zeros_like(time)
     for cycle, skew in enumerate(skews, start=1):
         ref = FIRST + cycle * PERIOD + delay_offset
@@ -126,12 +126,12 @@ def test_deck_schedule_matches_the_script():
 
 
 def test_quiet_stretch_just_long_enough():
-    # Pulses ending 3.8 ns after the later edge leave 7 - 0.12 - 3.8 - 1 = 2.08 ns of quiet in the
+    # Pulses ending 5.8 ns after the later edge leave 9 - 0.12 - 5.8 - 1 = 2.08 ns of quiet in the
     # cycle of 120 ps skew
-    figures = post.analyse(waveforms(reset=3.8e-9), schedule())
+    figures = post.analyse(waveforms(reset=5.8e-9), schedule())
     assert figures["skew"] == pytest.approx(0, abs=0.05e-12)
 
 
 def test_quiet_stretch_too_short_fails():
     with pytest.raises(measure.MeasureError):
-        post.analyse(waveforms(reset=3.9e-9), schedule())
+        post.analyse(waveforms(reset=5.9e-9), schedule())
