@@ -13,7 +13,9 @@ vcdl16 and vcdl15 (sizes from ``isadel size vcdl``, netlists written from
 ``params/vcdl16.yaml`` and ``params/vcdl15.yaml``, layout by ``isadel
 layout``, DRC, LVS and RC extraction by ``signoff run
 signoff/dllcore.toml``, the vcdl_delay bench, the guard-ring rule script,
-the schematic probe and the prediction check). Where an entry says "not built yet", you will find no check of
+the schematic probe and the prediction check). It also draws the PFD
+``pfd`` and the charge pump of ``dll_ctrl`` and runs them through DRC, LVS,
+RC extraction and the pfd, cp and offset benches. Where an entry says "not built yet", you will find no check of
 that finding in this release, and the entry names what will cover it.
 
 Findings
@@ -37,8 +39,13 @@ Findings
      - The input common mode is corrected by a continuous, matched pair of
        always-on currents (tens of nA) into both summing nodes, driven by the
        common-mode amplifier. The CP sources have a fixed bias.
-     - Not built yet: ``benches/cmfb.sp``, which breaks this path with UP and
-       DN low.
+     - The pair is built in ``dll_ctrl``: a fixed PMOS pair and a controlled
+       NMOS pair of about 0.62 nA a node at tt, driven by a common-mode
+       amplifier on the mean of SUMP and SUMN (``doc/dll_ctrl.md``). With
+       0.15 pF on each summing node the mean settles from 30 mV off with one
+       time constant of 23 to 32 µs and no overshoot at every corner
+       (``tools/cp_characterise.py``, ``reports/cp.md``). Not built yet:
+       ``benches/cmfb.sp``, which breaks this path with UP and DN low.
    * - O2
      - A 2.2 fF PFD input on an unbuffered 6 fF tap slows the last cell by
        24 %, a DNL of 0.22 in every sample. A buffer on tap N alone makes the
@@ -77,7 +84,13 @@ Findings
      - A current-steering pump is used. Its sources stay on and are steered
        to the summing node or to a dump node that a unity-gain buffer holds
        at the summing-node voltage, with half-size dummy switches.
-     - Not built yet: ``benches/cp.sp`` (charge per UP and DN pulse) and
+     - The current-steering pump is built in ``dll_ctrl``. On the schematic,
+       ``benches/cp.sp`` gives 0.486 to 0.511 fC per 1 ns pulse and a path
+       mismatch within 0.16 % at every corner (``reports/cp.md``). On the
+       extracted cell of the signoff run of commit be88706 a 1 ns UP pulse
+       puts only 0.13 fC into SUMP at tt, because the wiring of the source
+       and output nodes brings charge sharing back (N17), so the row
+       cp_phase_err is listed in ``signoff/pending``. Not built yet:
        ``benches/lock.sp``.
    * - O5
      - The plan named the margins ``cmfb.pm_out_dll1_deg`` and
@@ -99,9 +112,13 @@ Findings
      - RST_N low also ties both summing nodes to VCM_IN through switches with
        half-size dummies. Preset benches start at least 25 % faster than the
        predicted lock.
-     - Not built yet: ``benches/lock.sp`` started from RST_N low, and
-       schematic-level CI tests with an RST_N pulse after lock and a start at
-       the slow end, at ss_cold and ff_cold.
+     - The reset switches with half-size dummies are built in ``dll_ctrl``.
+       Started 150 mV either side of VCM_IN with 0.15 pF on each node, the
+       summing nodes come within 1 mV of VCM_IN in 14 ns at tt and 1.24 µs
+       at ss_cold, and lie within 0.8 mV of it at release
+       (``reports/cp.md``). Not built yet: ``benches/lock.sp`` started from
+       RST_N low, and schematic-level CI tests with an RST_N pulse after lock
+       and a start at the slow end, at ss_cold and ff_cold.
    * - L2
      - With the constant devices on the rails, the slow-end cell delay is
        144 ps at ff_cold and 313 ps at ss_cold, a ratio of 2.2. If ff_cold
@@ -270,9 +287,13 @@ simulated.
        buffers is missing from the budget, and neither is simulated.
      - Add both to the phase-error budget, and hold the static phase error
        of a fixed-seed mismatch run to 15 ps.
-     - Not built yet. The 2.5 ps figure holds: 0.5 nA for 10 ns is 5 aC,
-       which 2 × 1 µA of pump current cancels in 2.5 ps. The sizing rule and the mismatch run are
-       in the ``dll_ctrl`` and ``lock.sp`` rows of ``signoff/pending``.
+     - The mismatch run is ``benches/offset.sp`` (30 fixed-seed samples at
+       tt), with the common-mode pair's term printed apart. On the schematic
+       that term has σ 0.34 ps, and the whole skew σ 49 ps, mostly the PFD
+       (N16) and the pump switches (N15). On the extracted cells no sample
+       meets 15 ps (row offset_skew in ``signoff/pending``). The 2.5 ps
+       figure holds: 0.5 nA for 10 ns is 5 aC, which 2 × 1 µA of pump
+       current cancels in 2.5 ps (``tests/test_offset_post.py``).
 
 Findings of this release
 ========================
@@ -423,6 +444,63 @@ These cases were found while the lines were drawn and characterised.
      - medium
      - The netlist writer prefixes each line's cells with the line's name.
      - ``tests/test_netlist.py::test_lines_share_no_subcircuit``.
+   * - N14
+     - The PFD of minimum devices draws 3.82 µA at 100 MHz on the schematic
+       and 8.30 µA extracted, against the plan's 2.5 µA, and its reset pulse
+       lasts 387 ps (schematic) and 930 ps (extracted) at tt against about
+       100 ps. The four 3 fF output loads alone take 1.44 µA, and the flat
+       layout's 370 µm of wiring about doubles the rest.
+     - high
+     - Not fixed. The next PFD needs a compact layout drawn for it and
+       smaller output loads; the pump's path term grows with the pulse.
+     - The rows pfd_current (``signoff/pending``) and pfd_reset (stretch)
+       in the signoff run of commit be88706; ``reports/pfd.md``.
+   * - N15
+     - The threshold mismatch of the steering switches changes the channel
+       charge that each switch moves per cycle, and the two switches of a
+       steering pair do not cancel it. Over 30 samples at tt the pump alone
+       asks for σ 12 ps of static phase error on the schematic, a term that
+       the plan's budget lacks. It falls as 1/I_CP.
+     - high
+     - Not fixed.
+     - ``reports/cp.md`` (30 samples, split by device group) and the pump
+       term of ``benches/offset.sp``.
+   * - N16
+     - Driven from the line's tap buffers with tap-like ramps, the detector
+       path gives a zero-charge skew of σ 49 ps over 30 samples on the
+       schematic, almost all of it the timing term, against 4 ps (3σ) in the
+       plan. The PFD's two reset stacks each time their own output's fall,
+       so mismatch moves the falls apart. A variant with one common reset
+       node reached σ 39 ps on the schematic, but after extraction its DN
+       output reached only 0.52 V, so the release keeps the first design.
+     - high
+     - Not fixed. A static PFD with one reset node and matched input
+       stages, and sharper detector edges, are the next step.
+     - ``benches/offset.sp`` with ``signoff sim`` on the schematic
+       (``doc/detector.md``) and the row offset_skew in
+       ``signoff/pending``.
+   * - N17
+     - The flat generator first routed the switch drives beside the
+       pump's bias and cascode nodes: 66 fF of coupling in all, 8.3 fF from
+       UP to DUMP and 2.1 fF from UPB to the node between a PMOS source and
+       its cascode, which fell by 200 mV at each edge.
+     - high
+     - Switching nets now get their own band in each channel behind a VSS
+       shield (``doc/flat_layout.md``), which cut the coupling to 27 fF. The
+       extracted pump still delivers too little charge per short pulse.
+     - ``tests/test_flat_layout.py`` and the row cp_phase_err in
+       ``signoff/pending``.
+   * - N18
+     - The extracted detector routes of vcdl16 carry 10.571 fF (PD0) and
+       10.111 fF (PD16). Through the minimum detector inverter and the PFD
+       this gives about 30 ps of offset at the PFD's schematic, against
+       under 1 ps with equal routes.
+     - medium
+     - Not fixed; it belongs to the line's layout and shows in the lock
+       bench's phase error.
+     - ``benches/pfd.sp`` with the routes as drawn, and
+       ``tests/test_pfd.py::test_schematic_arms_and_resets`` with equal
+       routes.
 
 Findings of the revised plan
 ============================
@@ -489,8 +567,11 @@ The coverage column names the tests and runs of this release.
    * - R5
      - The offset bench held the wrong total. A goal holds the worst
        offset.sp sample plus the tt phase error of lock.sp to 15 ps.
-     - Not built yet: ``benches/offset.sp``, ``benches/lock.sp`` and the
-       goal.
+     - ``benches/offset.sp`` prints the skew of each sample and its three
+       terms apart (pump paths, common-mode pair, buffers and PFD), each
+       against the plan's budget in a stretch row, in the signoff run of
+       commit be88706 (``doc/detector.md``). Not built yet:
+       ``benches/lock.sp`` and the goal.
    * - R6
      - The bias diodes move the whole line. They are sized so that the slow
        end keeps the range rule with their 3σ.

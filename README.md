@@ -1,6 +1,6 @@
 # isadel
 
-isadel sizes, netlists and lays out low-power delay-locked loop control cores on the SKY130 open PDK (sky130A). Its first block is `dllcore`, the pair of delay-locked loops behind a vernier TDC: DLL-1 with 16 current-starved cells and DLL-2 with 15, two dummies each, locked to a 100 MHz reference at 1.2 V, built from nfet_01v8_lvt and pfet_01v8_lvt. This release holds the device tables, the sizing of the delay lines, and the two delay lines `vcdl16` and `vcdl15`, sized, drawn and signed off. The rest of the core is listed in `signoff/pending`.
+isadel sizes, netlists and lays out low-power delay-locked loop control cores on the SKY130 open PDK (sky130A). Its first block is `dllcore`, the pair of delay-locked loops behind a vernier TDC: DLL-1 with 16 current-starved cells and DLL-2 with 15, two dummies each, locked to a 100 MHz reference at 1.2 V, built from nfet_01v8_lvt and pfet_01v8_lvt. This release holds the device tables, the sizing of the delay lines, the two delay lines `vcdl16` and `vcdl15`, the phase detector `pfd` and the charge pump of the control cell `dll_ctrl`, each drawn and run through sign-off with RC extraction. The rest of the core, and every figure that is not met yet, is listed in `signoff/pending`.
 
 ## Quick start
 
@@ -19,11 +19,10 @@ make test       # unit tests, after building the device tables if they are missi
 |---|---|
 | `isadel lut --kit sky130A --dev nfet_01v8_lvt pfet_01v8_lvt --vdd 1.2` | builds the gm/ID, capacitance and junction tables and the Pelgrom coefficients into `build/lut/` |
 | `isadel size vcdl --cells 16 --dummies 2 --fref 100e6` | sizes vcdl16 by C·V/I from the tables and writes `params/vcdl16.yaml`, `params/vcdl16.lock.spice`, `netlists/vcdl16.spice` and the report `reports/size_vcdl16.md` (and `.json`); `--cells 15` does the same for vcdl15 |
-| `isadel netlist vcdl16 vcdl15` | writes the SPICE netlists of the lines from `params/vcdl16.yaml` and `params/vcdl15.yaml` |
-| `isadel layout vcdl16 vcdl15` | draws, places and routes the lines into `build/gds/` from the same parameter files |
+| `isadel netlist vcdl16 vcdl15 pfd dll_ctrl` | writes the SPICE netlists of the lines, the PFD and the control cell from `params/CELL.yaml` |
+| `isadel layout vcdl16 vcdl15 pfd dll_ctrl` | draws, places and routes the cells into `build/gds/` from the same parameter files; `pfd` and `dll_ctrl` are drawn by the flat generator (`doc/flat_layout.md`) |
 | `isadel predict` | compares every prediction of the sizing reports with ngspice on the written netlists and with the extracted lines of the last signoff run |
 | `python tools/vcdl_probe.py` | the schematic probe: a 30-sample Monte Carlo run of each sized line (DNL, slow-end spread, supply current) |
-| `isadel netlist dll_ctrl` | writes the netlist of the control cell (charge pump part) from `params/dll_ctrl.yaml` |
 | `python tools/cp_characterise.py --work DIR` | the charge pump's schematic characterisation at the five corners, 30 mismatch samples and the common-mode runs, into `reports/cp.md`; `doc/dll_ctrl.md` describes the cell |
 | `python tools/wiring.py` | extracts the present layouts with `signoff extract` and writes the wiring of each switching net to `params/wiring.yaml`, which the sizing reads |
 | `isadel signoff dllcore` | runs `signoff run signoff/dllcore.toml` unchanged |
