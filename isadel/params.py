@@ -27,27 +27,33 @@ class ParamError(Exception):
     pass
 
 
-def check_device(group, role, entry):
-    where = f"{group}.{role}"
+def check_size(where, entry, kind):
+    """w, l and nf of one device entry, checked against the models of its kind"""
     if not isinstance(entry, dict):
         raise ParamError(f"{where}: expected a mapping with w, l and nf")
     for key in ("w", "l", "nf"):
         if key not in entry:
             raise ParamError(f"{where}: missing '{key}'")
     w, l, nf = entry["w"], entry["l"], entry["nf"]
-    if not all(isinstance(v, (int, float)) for v in (w, l)) or not isinstance(nf, int):
+    if not all(isinstance(v, (int, float)) and not isinstance(v, bool) for v in (w, l)) \
+            or not isinstance(nf, int) or isinstance(nf, bool):
         raise ParamError(f"{where}: w and l must be numbers and nf an integer")
-    kind = ROLES[group][role]
     if w < MIN_W:
         raise ParamError(f"{where}: w = {w} um is under {MIN_W} um, which has no model")
     if l < MIN_L[kind]:
         raise ParamError(f"{where}: l = {l} um is under {MIN_L[kind]} um for {kind}")
     if nf < 1:
         raise ParamError(f"{where}: nf must be at least 1")
-    return {"kind": kind, "w": float(w), "l": float(l), "nf": nf}
+    return {"w": float(w), "l": float(l), "nf": nf}
 
 
-def load(path):
+def check_device(group, role, entry):
+    kind = ROLES[group][role]
+    return {"kind": kind, **check_size(f"{group}.{role}", entry, kind)}
+
+
+def read_mapping(path):
+    """The YAML mapping of a parameter file"""
     path = Path(path)
     if not path.is_file():
         raise ParamError(f"parameter file {path} not found")
@@ -57,6 +63,12 @@ def load(path):
         raise ParamError(f"parameter file {path} is not valid YAML: {error}") from None
     if not isinstance(data, dict):
         raise ParamError(f"parameter file {path} holds no mapping")
+    return data
+
+
+def load(path):
+    path = Path(path)
+    data = read_mapping(path)
 
     # Check the kit and every device
     params = {"kit": data.get("kit"), "vdd": data.get("vdd"), "fref": data.get("fref")}
