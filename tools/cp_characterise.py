@@ -337,7 +337,12 @@ def main(argv=None):
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     cores = ",".join(str(core) for core in sorted(os.sched_getaffinity(0)))
-    command = f"taskset -c {cores} python tools/cp_characterise.py " + " ".join(argv or sys.argv[1:])
+    # Name the work folder generically, so that no path of this machine lands in the report
+    words = list(argv or sys.argv[1:])
+    for index, word in enumerate(words[:-1]):
+        if word == "--work":
+            words[index + 1] = "DIR"
+    command = f"taskset -c {cores} python tools/cp_characterise.py " + " ".join(words)
     (out / "cp.json").write_text(json.dumps(results, indent=1, sort_keys=True) + "\n")
     (out / "cp.md").write_text(report(results, cell, args.params, command.strip()))
     print(f"cp_characterise: wrote {out / 'cp.md'} and {out / 'cp.json'}")

@@ -1,6 +1,6 @@
 # dll_ctrl charge pump, schematic characterisation
 
-The figures below are the schematic of `dll_ctrl` from `params/dll_ctrl.yaml`, written by `taskset -c 4,5 python tools/cp_characterise.py --work /work/runs/cp/char/final`. The cell stops at the summing nodes, so SUMP and SUMN are held at VCM_IN = 0.45 V by voltage sources in `benches/cp.sp` and carry 0.15 pF each in the common-mode runs. Charges are signed as charge into the node.
+The figures below are the schematic of `dll_ctrl` from `params/dll_ctrl.yaml`, written by `taskset -c 4,5 python tools/cp_characterise.py --work DIR`. The cell stops at the summing nodes, so SUMP and SUMN are held at VCM_IN = 0.45 V by voltage sources in `benches/cp.sp` and carry 0.15 pF each in the common-mode runs. Charges are signed as charge into the node.
 
 ## Devices
 
