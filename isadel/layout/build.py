@@ -34,9 +34,6 @@ def main(args):
     except (kits.KitError, parameters.ParamError) as error:
         print(f"isadel layout: {error}", file=sys.stderr)
         return 2
-    except ModuleNotFoundError as error:
-        print(f"isadel layout: {error}; the block's module is not in this tree yet", file=sys.stderr)
-        return 2
     missing = [name for name in lines if name not in GENERATORS]
     if missing:
         print(f"isadel layout: no generator for {', '.join(missing)}", file=sys.stderr)
