@@ -13,16 +13,12 @@ from pathlib import Path
 
 import numpy as np
 
-from . import kit, raw, spice
+from . import kit, mismatch, raw
 from .params import VDD_RANGE
 
-# Devices of the tool, with their length grids in um
-DEVICES = {
-    "nfet_01v8_lvt": {"model": "sky130_fd_pr__nfet_01v8_lvt", "polarity": "n", "lmin": 0.15,
-                      "lengths": (0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0)},
-    "pfet_01v8_lvt": {"model": "sky130_fd_pr__pfet_01v8_lvt", "polarity": "p", "lmin": 0.35,
-                      "lengths": (0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0)},
-}
+# The tools and tests reach the sweep's names through this module as well
+from .sweep import DEVICES, SPICEINIT, LutError, run_ngspice  # noqa: F401
+
 WMIN = 0.42
 WIDTHS = (0.42, 1.0, 2.0, 4.0)
 CORNERS = ("tt", "ss", "ff")
@@ -40,13 +36,6 @@ JUNCTION_W, JUNCTION_L = 1.0, 0.5
 JUNCTION_AREA, JUNCTION_PERIMETER = 10.0, 20.0
 JUNCTIONS = (("edge", 0.0, JUNCTION_W), ("area", JUNCTION_AREA, JUNCTION_W),
              ("perimeter", 0.0, JUNCTION_W + JUNCTION_PERIMETER))
-
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
-
-
-class LutError(Exception):
-    pass
-
 
 @dataclass(frozen=True)
 class Job:
@@ -142,13 +131,6 @@ def deck(job, library, grid):
     return "\n".join(lines)
 
 
-def run_ngspice(folder, deck_text, timeout):
-    try:
-        return spice.run(deck_text, folder, "sweep", timeout, init=SPICEINIT, marker="isadel-lut-done")
-    except spice.SpiceError as error:
-        raise LutError(str(error)) from None
-
-
 def collect(job, folder, grid):
     """Arrays of one run, shaped (L, W, VSB, VGS, VDS) and (VSB, VDS) for the junctions"""
     shape = (len(grid["vgs"]), len(grid["vds"]))
@@ -210,8 +192,6 @@ def cores():
 def build(kit_name, devices, vdd, out, corners=CORNERS, temps=TEMPS, lengths=None, widths=None,
           jobs=None, samples=60, timeout=900, log=print):
     """Every table and the Pelgrom fit into out, or nothing at all"""
-    from . import mismatch
-
     check(kit_name, devices, vdd, lengths, widths)
     for corner in corners:
         if corner not in CORNERS:

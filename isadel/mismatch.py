@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from . import lut
+from .sweep import DEVICES, LutError, run_ngspice
 
 # Geometries of the sweep, (W, L) in um
 GEOMETRIES = {
@@ -38,15 +38,15 @@ class Batch:
 
 def jobs(devices, samples, vdd=1.2):
     if samples < 2:
-        raise lut.LutError(f"the mismatch sweep needs at least 2 samples, not {samples}")
+        raise LutError(f"the mismatch sweep needs at least 2 samples, not {samples}")
     return [Batch(device, SEED_BASE + start, min(BATCH, samples - start), vdd)
             for device in devices for start in range(0, samples, BATCH)]
 
 
 def deck(batch, library):
     """Every geometry of one device, each sample with its own seed and a new draw"""
-    model = lut.DEVICES[batch.device]["model"]
-    sign = 1 if lut.DEVICES[batch.device]["polarity"] == "n" else -1
+    model = DEVICES[batch.device]["model"]
+    sign = 1 if DEVICES[batch.device]["polarity"] == "n" else -1
     lines = [f"* isadel mismatch {batch.device} seeds {batch.first} to {batch.first + batch.count - 1}",
              f'.lib "{library}" tt_mm', ".temp 27",
              f"vg g 0 {sign * batch.vdd:g}", f"vd d 0 {sign * VDS_LINEAR:g}"]
@@ -79,17 +79,17 @@ def parse(batch, output):
             try:
                 value = float(match.group(3))
             except ValueError:
-                raise lut.LutError(f"{batch.name}: unreadable value in '{line}'") from None
+                raise LutError(f"{batch.name}: unreadable value in '{line}'") from None
             found[seed][int(match.group(1)), 0 if match.group(2) == "vth" else 1] = value
     missing = [s for s in batch.seeds if s not in found or not np.all(np.isfinite(found[s]))]
     if missing:
-        raise lut.LutError(f"{batch.name}: no complete result for seed {missing[0]}")
+        raise LutError(f"{batch.name}: no complete result for seed {missing[0]}")
     return {seed: np.abs(found[seed]) for seed in batch.seeds}
 
 
 def run(batch, library, work, timeout):
     started = time.monotonic()
-    output = lut.run_ngspice(work / batch.name, deck(batch, library), timeout)
+    output = run_ngspice(work / batch.name, deck(batch, library), timeout)
     return parse(batch, output), time.monotonic() - started
 
 
@@ -104,7 +104,7 @@ def fit(draws):
         stack = np.array([samples[seed] for seed in sorted(samples)])
         geometries = GEOMETRIES[device]
         if stack.shape[0] < 2:
-            raise lut.LutError(f"{device}: the Pelgrom fit needs at least 2 samples")
+            raise LutError(f"{device}: the Pelgrom fit needs at least 2 samples")
         areas = []
         vth_sum = beta_sum = 0.0
         for index, (w, l) in enumerate(geometries):
