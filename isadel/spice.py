@@ -7,6 +7,7 @@ import subprocess
 from pathlib import Path
 
 FAULT = re.compile(r"^\s*error.*$|^.*(could not find a valid modelname|timestep too small).*$", re.I | re.M)
+FAILED_MEASURE = re.compile(r"^\s*error: measure\b|^.*\bmeas\b.*\bfailed!\s*$", re.I)
 MEASURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)", re.MULTILINE)
 
 
@@ -14,8 +15,9 @@ class SpiceError(Exception):
     pass
 
 
-def run(deck, folder, name="run", timeout=600, init=None, marker=None):
-    """Run a deck in batch mode; init is the text of a start-up file, marker a line the deck must reach"""
+def run(deck, folder, name="run", timeout=600, init=None, marker=None, failed_measures=False):
+    """Run a deck in batch mode; init is the text of a start-up file, marker a line the deck must reach.
+    failed_measures lets a deck that marks its own missing measures go on past them."""
     if shutil.which("ngspice") is None:
         raise SpiceError("ngspice is not on PATH")
     folder = Path(folder)
@@ -40,7 +42,10 @@ def run(deck, folder, name="run", timeout=600, init=None, marker=None):
         raise SpiceError(f"ngspice failed on {path} (exit {done.returncode}); see {log}")
     if not output.strip():
         raise SpiceError(f"ngspice printed nothing for {path}")
-    fault = FAULT.search(output)
+    lines = output.splitlines()
+    if failed_measures:
+        lines = [line for line in lines if not FAILED_MEASURE.match(line)]
+    fault = FAULT.search("\n".join(lines))
     if fault:
         raise SpiceError(f"ngspice reported '{fault.group(0).strip()[:120]}' for {path}; see {log}")
     if marker and marker not in output:
