@@ -587,11 +587,60 @@ The coverage column names the tests and runs of this release.
        maximum step, against the plan's 4 minutes for a whole lock transient
        of the extracted core. The vcdl_delay bench (three short transients
        of both lines at each corner) already takes about 10 minutes a corner
-       on one thread.
-     - high
-     - Not built yet: the lock bench must be sized from this figure, for
-       example with a shorter run started near lock, before dllcore is
-       extracted.
+       on one thread (high). Not built yet: the lock bench must be sized
+       from this figure, for example with a shorter run started near lock,
+       before dllcore is extracted.
      - The transient of ``benches/vcdl_long.sp`` (1 µs, tt, VCN = 0.566 V),
        run in a scratch deck with ngspice on the netlist of ``signoff extract signoff/dllcore.toml
        vcdl16`` at commit 4b78aab: 571.5 ps per cell, 110.6 µA.
+
+Findings of the third design
+============================
+
+The third design replaces the cell by a starved inverter followed by a
+restoring inverter and chops the detector path. Of its findings, T2, T3 and
+T5 concern the cell. The cell is not built in this release, so the coverage
+column names what stands and what does not.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 50
+
+   * - ID
+     - Finding
+     - Coverage
+   * - T2
+     - The OTA budget breaks the slew rule with the 0.5 pF outside load, so
+       the control ports get series resistors and the sizing prints the
+       control-gate capacitance of each line.
+     - Not built yet: ``isadel size vcdl`` for the new cell, which prints
+       that capacitance.
+   * - T3
+     - A fixed replica ratio cannot balance the rising and falling edges at
+       every corner, because the restoring inverter's threshold does not
+       follow VDD. Both phases of the last tap must stay above 3 ns at every
+       corner and in every sample.
+     - Not built yet: the new cell and the last-tap phases of
+       ``benches/vcdl_delay.sp``. ``tools/cell_study.py`` shows the falling
+       edges of the three candidates that switch 1.4 to 1.8 times slower
+       than the rising ones at tt with VCN = 0.75 V and VCP = VDD − VCN
+       (``reports/cell_study.md``), so VCP must come from the replica loop.
+   * - T5
+     - A one-inverter phase buffer puts the user's load on a detector node.
+       Every phase buffer gets two inverters, and the detector takes the
+       first.
+     - Not built yet in the lines. The chains of ``tools/cell_study.py``
+       carry two-inverter buffers, whose 1.84 to 1.86 µA each at tt with
+       10 fF on the output agrees with the plan's 2.1 µA estimate.
+   * - N19
+     - In the plan's stack the input device sits between M and the source
+       node of the current devices. With wide current devices on that node,
+       VCN moves the rising delay by only 67 to 123 ps at tt over its whole
+       swing, the fast end at ss stays at 599 to 633 ps, and the tap edges
+       take 343 to 653 ps with a small restoring inverter. With the stack
+       swapped, no edge crosses the chain. Not fixed yet: the sizing of the
+       new cell must keep the source nodes small and size the restoring
+       inverter for sharp tap edges with its gate area counted in M
+       (``doc/cell_study.md``).
+     - ``python tools/cell_study.py`` (``reports/cell_study.md``) and
+       ``tests/test_cell_study.py``.

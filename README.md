@@ -24,6 +24,7 @@ make test       # unit tests, after building the device tables if they are missi
 | `isadel predict` | compares every prediction of the sizing reports with ngspice on the written netlists and with the extracted lines of the last signoff run |
 | `python tools/vcdl_probe.py` | the schematic probe: a 30-sample Monte Carlo run of each sized line (DNL, slow-end spread, supply current) |
 | `python tools/cp_characterise.py --work DIR` | the charge pump's schematic characterisation at the five corners, 30 mismatch samples and the common-mode runs, into `reports/cp.md`; `doc/dll_ctrl.md` describes the cell |
+| `python tools/cell_study.py` | runs the candidate sizes of the starved-plus-restoring cell in `params/cell_study.yaml` as short chains at the five corners and over 15 mismatch seeds, into `reports/cell_study.md`; `doc/cell_study.md` gives the results |
 | `python tools/wiring.py` | extracts the present layouts with `signoff extract` and writes the wiring of each switching net to `params/wiring.yaml`, which the sizing reads |
 | `isadel signoff dllcore` | runs `signoff run signoff/dllcore.toml` unchanged |
 | `python -m isadel.checks.guardring build/gds/vcdl16.gds --top vcdl16` | the guard-ring rule (every delay cell inside a closed p+ ring tied to VSS) |
