@@ -4,7 +4,6 @@
 import argparse
 import json
 import math
-import re
 import statistics
 import sys
 from pathlib import Path
@@ -14,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 
 from isadel import predict  # noqa: E402
 from isadel.size import model  # noqa: E402
-from isadel.size.vcdl import SizeError, corners as spec_corners  # noqa: E402
+from isadel.size.vcdl import SizeError, corners as spec_corners, read_lock  # noqa: E402
 
 SEED = 2000
 SAMPLES = 30
@@ -29,17 +28,10 @@ class ProbeError(Exception):
 
 def lock_controls(path, cells):
     """VCN and VCP of the tt lock from the lock file that the benches include"""
-    path = Path(path)
-    if not path.is_file():
-        raise ProbeError(f"{path} not found; write it with 'isadel size vcdl --cells {cells}'")
-    found = {}
-    for line in path.read_text().splitlines():
-        match = re.match(r"^\.csparam\s+(vc[np])\d+_lock\s*=\s*(\S+)\s*$", line.strip())
-        if match:
-            found[match.group(1)] = predict.number(match.group(2), str(path), line)
-    if set(found) != {"vcn", "vcp"}:
-        raise ProbeError(f"{path} does not hold both vcn{cells}_lock and vcp{cells}_lock")
-    return found["vcn"], found["vcp"]
+    try:
+        return read_lock(path, cells)["tt"]
+    except SizeError as error:
+        raise ProbeError(str(error)) from None
 
 
 def dnl(delays):
