@@ -1,6 +1,6 @@
-* vcdl16 and vcdl15 cell delay, spread and supply current
+* vcdl16 and vcdl15 cell delay, spread, supply current and last-tap phases
 
-* Lock controls of each line at tt
+* Lock controls of each line at tt and at each corner
 .include $ROOT/params/vcdl16.lock.spice
 .include $ROOT/params/vcdl15.lock.spice
 .csparam supply={vdd}
@@ -22,6 +22,9 @@ Vcp15 vcp15 0 {vdd - 0.25}
 * IBIAS from the line's own supply, so that it counts in the line's current
 Ib16 vdd16 ib16 1u
 Ib15 vdd15 ib15 1u
+
+* Circuit temperature, read after a run to find the corner
+Btemp tsense 0 V=temper
 
 * 100 MHz clock with 100 ps edges
 Vin in 0 pulse(0 {vdd} 1n 100p 100p 4.9n 10n)
@@ -169,6 +172,104 @@ foreach point c1 c3 lk
         echo "dev{$line}_{$point} = $&spread"
         echo "idd{$line}_ua_{$point} = $&idd_ua"
       end
+    end
+  end
+end
+
+* Find the corner from the supply and the temperature of the last run. A pair that matches no
+* corner of signoff/dllcore.limits.toml leaves every lc figure out, so that its rows fail.
+let temp_now = v(tsense)[0]
+let found = 0
+if abs(supply - 1.20) < 1e-3 & abs(temp_now - 27) < 0.5
+  set corner = tt
+  let found = found + 1
+end
+if abs(supply - 1.14) < 1e-3 & abs(temp_now + 40) < 0.5
+  set corner = ss_cold
+  let found = found + 1
+end
+if abs(supply - 1.14) < 1e-3 & abs(temp_now - 85) < 0.5
+  set corner = ss_hot
+  let found = found + 1
+end
+if abs(supply - 1.26) < 1e-3 & abs(temp_now + 40) < 0.5
+  set corner = ff_cold
+  let found = found + 1
+end
+if abs(supply - 1.26) < 1e-3 & abs(temp_now - 85) < 0.5
+  set corner = ff_hot
+  let found = found + 1
+end
+
+if found <> 1
+  echo "vcdl_delay at lc: no corner at VDD $&supply V and $&temp_now C, lc figures left out"
+  let ready = 0
+else
+  * Set each line to this corner's own lock controls. A name that the lock file lacks is an
+  * ngspice error that leaves the old value in place, so the controls start at -1 to catch it.
+  let ready = 1
+  foreach line 16 15
+    let vcn_now = -1
+    let vcp_now = -1
+    let vcn_now = vcn{$line}_lock_{$corner}
+    let vcp_now = vcp{$line}_lock_{$corner}
+    if vcn_now < 0 | vcp_now < 0
+      echo "vcdl{$line} at lc: no $corner lock controls in the lock file, lc figures left out"
+      let ready = 0
+    else
+      alter vcn{$line} dc = $&vcn_now
+      alter vcp{$line} dc = $&vcp_now
+      echo "vcdl{$line} at lc: $corner lock controls, VCN $&vcn_now V and VCP $&vcp_now V"
+    end
+  end
+end
+
+if ready > 0
+  * Run long enough for tap N to rise, fall and rise again at 1,125 ps a cell, with the same step
+  * cap as the other points
+  tran 2p 31n 0 30p
+
+  foreach line 16 15
+    let n = $line
+
+    * Time the first rising and falling edge at tap 0 and tap N
+    let edge_time = -1
+    meas tran edge_time when v(x{$line}.d0) = $&vdd_half rise=1 > /dev/null
+    let rise_in = edge_time
+    let edge_time = -1
+    meas tran edge_time when v(x{$line}.d$&n) = $&vdd_half rise=1 > /dev/null
+    let rise_out = edge_time
+    let edge_time = -1
+    meas tran edge_time when v(x{$line}.d0) = $&vdd_half fall=1 > /dev/null
+    let fall_in = edge_time
+    let edge_time = -1
+    meas tran edge_time when v(x{$line}.d$&n) = $&vdd_half fall=1 > /dev/null
+    let fall_out = edge_time
+
+    * Find the rising edge that ends the low phase of tap N. The taps start low, so the first
+    * falling edge of tap N must follow its first rising edge; anything else counts as missing.
+    let rise_next = -1
+    if rise_out > 0 & fall_out > rise_out
+      let edge_time = -1
+      meas tran edge_time when v(x{$line}.d$&n) = $&vdd_half rise=1 td=$&fall_out > /dev/null
+      let rise_next = edge_time
+    end
+
+    let missing = 0
+    if rise_in < 0 | rise_out < 0 | fall_in < 0 | fall_out < 0 | rise_next < 0
+      let missing = 1
+    end
+    if missing > 0
+      echo "vcdl{$line} at lc: measures missing, figures left out"
+    else
+      let rise_ps = 1e12*(rise_out - rise_in)/n
+      let fall_ps = 1e12*(fall_out - fall_in)/n
+      let high_ps = 1e12*(fall_out - rise_out)
+      let low_ps = 1e12*(rise_next - fall_out)
+      echo "rise{$line}_ps_lc = $&rise_ps"
+      echo "fall{$line}_ps_lc = $&fall_ps"
+      echo "high{$line}_ps_lc = $&high_ps"
+      echo "low{$line}_ps_lc = $&low_ps"
     end
   end
 end
