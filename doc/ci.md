@@ -11,6 +11,7 @@
 | netlists, layouts and guard-ring check | | 4 s | 5 s | |
 | DRC, LVS and RC extraction of vcdl16 and vcdl15 (pfd and dll_ctrl since commit be88706: 25 + 9 + 46 s for all four on eight cores) | 2 cells | 18 + 4 + 29 s | 41 + 7 + 50 s | |
 | vcdl_delay on the RC lines (c1, c3 and lk) | 5 corners | 428 s (the spec check) | 1,385 s (the spec check) | 33.6 (6.5 to 7.2 a corner) |
+| vcdl_delay on the RC lines (c1, c3, lk and lc, since commit 8b5a66f) | 5 corners | | | 73.7 (14.3 to 15.4 a corner) |
 | pfd bench on the RC pfd | 5 corners | | | 1.3 (16 s a corner) |
 | cp bench on the RC dll_ctrl | 5 corners | | | 12.5 (150 s a corner) |
 | offset bench on the RC pfd and dll_ctrl | 30 samples at tt | | | 47.2 (94 s a sample) |
@@ -19,7 +20,7 @@
 | prediction check, schematic part | 10 | | | 1.6 |
 | whole run | | 13 min 56 s | 32 min 36 s | |
 
-The eight-core figures come from `bash .ci/run` on a clean clone of commit f82cb5c with an empty HOME. That run ended with exit code 1, because two pending rows of that commit had keys that the locked list does not allow. Every step ran, but the tests ran before the tables and skipped the 12 that need them. The next commit, 680d295, moved those notes into allowed rows and builds the tables before the tests. The two-core figures come from `taskset -c 0,1 bash .ci/run` on a clean clone of commit 680d295 with an empty HOME (exit code 0). The same commit ran in 17 min 57 s on six cores (`taskset -c 2-7`, exit code 0), at the same time as the two-core run. The thread-minutes of `make lut` are the sum in `build/lut/index.json`. The vcdl_delay figure is the sum of the five corners' ngspice runs (the time between each corner's deck and its log) in the `signoff run` of commit 345a1b9 on six cores: 400 s at tt, 389 s at ss_cold, 394 s at ss_hot, 429 s at ff_cold and 405 s at ff_hot. The probe and check figures are the thread-minutes that the two tools print. A blank cell was not measured apart.
+The eight-core figures come from `bash .ci/run` on a clean clone of commit f82cb5c with an empty HOME. That run ended with exit code 1, because two pending rows of that commit had keys that the locked list does not allow. Every step ran, but the tests ran before the tables and skipped the 12 that need them. The next commit, 680d295, moved those notes into allowed rows and builds the tables before the tests. The two-core figures come from `taskset -c 0,1 bash .ci/run` on a clean clone of commit 680d295 with an empty HOME (exit code 0). The same commit ran in 17 min 57 s on six cores (`taskset -c 2-7`, exit code 0), at the same time as the two-core run. The thread-minutes of `make lut` are the sum in `build/lut/index.json`. The vcdl_delay figure is the sum of the five corners' ngspice runs (the time between each corner's deck and its log) in the `signoff run` of commit 345a1b9 on six cores: 400 s at tt, 389 s at ss_cold, 394 s at ss_hot, 429 s at ff_cold and 405 s at ff_hot. The probe and check figures are the thread-minutes that the two tools print. The lc point added a 31 ns run at each corner's own lock controls to the 79 ns of c1, c3 and lk. Its row comes from `signoff sim signoff/dllcore.toml vcdl_delay -j 4` on commit 8b5a66f on eight cores, four corners at a time, with other work on the machine (load average about 4.5). The five runs took 900 s at tt, 880 s at ss_cold, 856 s at ss_hot, 925 s at ff_cold and 858 s at ff_hot, and the whole command 1,794 s. That is more than twice the 400 s a corner of the run of commit 345a1b9, while the simulated time grew by only 39 %, so a run on an idle machine is needed before the two-core budget is revised. A blank cell was not measured apart.
 
 `make size-cold`, which searches the input drive and the calibration from the start, is not part of CI. It took about 8 minutes for the two lines in parallel on eight cores, most of it in five or six calibration rounds of 15 chain runs for each line.
 

@@ -18,7 +18,7 @@ Tap 0 (the output of the input dummy) and every active tap carry the same input 
 
 ## Sizes
 
-`isadel size vcdl --cells 16 --dummies 2 --fref 100e6` and `--cells 15` write the sizes to `params/vcdl16.yaml` and `params/vcdl15.yaml`, which both `isadel netlist` and `isadel layout` read, so the schematic and the layout always carry the same devices. Each call also writes the tt lock controls for the benches (`params/vcdlN.lock.spice`), the netlist, and a report (`reports/size_vcdlN.md` and `.json`).
+`isadel size vcdl --cells 16 --dummies 2 --fref 100e6` and `--cells 15` write the sizes to `params/vcdl16.yaml` and `params/vcdl15.yaml`, which both `isadel netlist` and `isadel layout` read, so the schematic and the layout always carry the same devices. Each call also writes the lock controls for the benches (`params/vcdlN.lock.spice`), the netlist, and a report (`reports/size_vcdlN.md` and `.json`). The lock file holds the tt controls as `vcnN_lock` and `vcpN_lock` and each corner's own controls under names such as `vcn16_lock_ss_cold`, with VCP = VDD − VCN at every corner.
 
 The cell delay is modelled as τ = k · C · VDD / I for each of the two stages of an edge. A rising cell edge is timed by the NMOS side of the first inverter and the PMOS side of the second, a falling edge by the other two. C is the inner node or the tap node: the gates and drain junctions of the input pairs (and of the tap load on the tap node), each averaged over a full swing from the tables, plus the wiring of that net from `params/wiring.yaml`. I is the current of the starving and constant devices from the tables, with the input device in series, 1/I = 1/I_source + β/I_input, where I_input is the input device's current fully on. The term matters because the input ramp of a starved stage is slow, so the input device passes much less than its fully-on current while the output moves.
 
@@ -64,15 +64,16 @@ Note that equal lengths do not give equal capacitance. The remaining difference 
 
 The vcdl_delay testbench (`benches/vcdl_delay.sp`) runs both extracted lines (Magic RC extraction) at every corner. IN is driven at 100 MHz with 100 ps edges. Each line has its own supply source and its own 1 uA IBIAS source from that supply, so the current of each line is read alone with its bias included. Every phase output of vcdl16 (TAP0 to TAP16) carries 10 fF and every detector output (PD0 and PDN) carries 2 fF, about one PFD input. The phase outputs of vcdl15 are left open, because nothing in the core reads them.
 
-Delays are timed at the line's own tap nodes D0 to DN (the inputs of the tap buffers, probed as `v(x16.d5)`), not at the buffered outputs. The cell delay is the mean of the tap-to-tap delays over the active cells, averaged over the first rising and the first falling edge. The spread is the largest deviation of one tap-to-tap delay from that mean, relative to the mean, without mismatch. The supply current is averaged over the 10 ns period that starts when the first rising edge reaches tap N.
+Delays are timed at the line's own tap nodes D0 to DN (the inputs of the tap buffers, probed as `v(x16.d5)`), not at the buffered outputs. The cell delay is the mean of the tap-to-tap delays over the active cells, averaged over the first rising and the first falling edge. At lc the rising and the falling cell delay are printed apart, each from tap 0 to tap N. The high phase of tap N runs from its first rising edge to the falling edge that follows, and the low phase from that falling edge to the next rising edge. The spread is the largest deviation of one tap-to-tap delay from that mean, relative to the mean, without mismatch. The supply current is averaged over the 10 ns period that starts when the first rising edge reaches tap N.
 
 | Point | VCN | VCP | Run | Figures | Rows |
 |---|---|---|---|---|---|
 | c1, slow end | 0.25 V | VDD − 0.25 V | 27 ns | tau16_ps_c1, tau15_ps_c1 | vcdlN_slow_end, vcdlN_below_2t, every corner |
 | c3, fast end | VDD − 0.25 V | 0.25 V | 21 ns | tau16_ps_c3, tau15_ps_c3 | vcdlN_fast_end, every corner |
 | lk, tt lock point | vcnN_lock | vcpN_lock | 31 ns | tauN_ps_lk, devN_lk, iddN_ua_lk | vcdlN_current at tt, vcdlN_spread (stretch) at every corner |
+| lc, each corner's lock point | vcnN_lock_CORNER | vcpN_lock_CORNER | 31 ns | riseN_ps_lc, fallN_ps_lc, highN_ps_lc, lowN_ps_lc | vcdlN_last_tap_high and vcdlN_last_tap_low at every corner |
 
-The lock controls are read from `params/vcdl16.lock.spice` and `params/vcdl15.lock.spice`, which `isadel size vcdl` writes. The same voltages are applied at every corner, so lk is a lock point at tt only, and the current rows (79 uA for vcdl16 and 45 uA for vcdl15, the line budgets of the tt supply row) are held at tt alone. The run lengths let the first falling edge through 17 cells at 1,125 ps a cell (c1) and at 880 ps a cell (c3), so a fast end that misses its row still prints its figure. The lk delay lies between the two ends, and 31 ns holds the current window up to 1,125 ps a cell. A missing edge, or a window that would end after the run, leaves out every figure of that line at that point, and the rows that read them then fail as not measured.
+The lock controls are read from `params/vcdl16.lock.spice` and `params/vcdl15.lock.spice`, which `isadel size vcdl` writes. At lk the tt voltages are applied at every corner, so lk is a lock point at tt only, and the current rows (66 uA for vcdl16 and 38 uA for vcdl15, the line budgets of the tt supply row) are held at tt alone. At lc each corner runs at its own lock controls. The deck finds the corner from the supply and from the temperature, which a behavioural source (`V=temper`) reports after the lk run. A supply and temperature that match no corner of `signoff/dllcore.limits.toml`, or a lock file without that corner, leave every lc figure out, so the last-tap rows fail. When you add a corner, add it to the deck's table as well. The lc run is 31 ns long, like lk, so the second rising edge of tap N still falls inside it at 1,125 ps a cell. The run lengths let the first falling edge through 17 cells at 1,125 ps a cell (c1) and at 880 ps a cell (c3), so a fast end that misses its row still prints its figure. The lk delay lies between the two ends, and 31 ns holds the current window up to 1,125 ps a cell. A missing edge, or a window that would end after the run, leaves out every figure of that line at that point, and the rows that read them then fail as not measured.
 
 The solver options are those of the first release's deck (KLU, reltol = 1e-3, abstol = 1e-12, vntol = 1e-6 and a 30 ps maximum step). They were not changed, so the comparison against a 5 ps maximum step was not repeated for this deck.
 
@@ -88,7 +89,23 @@ The figures below are extracted figures, vcdl16 / vcdl15, from `signoff run sign
 
 Every range row holds at every corner. The fast end is at most 510 ps (vcdl16 at ss_cold) against 531 ps, and the slow end lies between 904 and 1117 ps, inside 767 ps and 1.8 T (1,125 ps for vcdl16, 1,200 ps for vcdl15). At tt the lock controls of the sizing give 622 ps and 639 ps, within 0.5 % and 4.2 % of 625.0 ps and 666.7 ps.
 
-The supply current at tt is 120.3 uA for vcdl16 and 82.5 uA for vcdl15 against the budgets of 79 uA and 45 uA, and both current rows stand in `signoff/pending`. The sizing reports predict 116.1 uA and 79.6 uA, within 4 %. The spread at lk is 0.06 to 0.11, against 0.02 for the stretch rows. Most of it is the turn net, which carries about 2 fF more wiring than an ordinary tap net (see Layout).
+The supply current at tt is 120.3 uA for vcdl16 and 82.5 uA for vcdl15 against the budgets of 66 uA and 38 uA, and both current rows stand in `signoff/pending`. Those budgets belong to the starved-plus-restoring cell of the plan, and the present two-stage cell was sized against the earlier 79 uA and 45 uA, which it missed as well. The sizing reports predict 116.1 uA and 79.6 uA, within 4 %. The spread at lk is 0.06 to 0.11, against 0.02 for the stretch rows. Most of it is the turn net, which carries about 2 fF more wiring than an ordinary tap net (see Layout).
+
+### Rise against fall at each corner's lock point
+
+The table gives the lc figures, vcdl16 / vcdl15, from `signoff sim signoff/dllcore.toml vcdl_delay -j 4` on commit 8b5a66f (extracted RC lines). Tap N is tap 16 of vcdl16 and tap 15 of vcdl15.
+
+| Corner | Rising cell delay (ps) | Falling cell delay (ps) | High phase of tap N (ps) | Low phase of tap N (ps) |
+|---|---|---|---|---|
+| tt | 636.3 / 649.4 | 607.9 / 628.1 | 4654 / 4810 | 5314 / 5148 |
+| ss_cold | 660.2 / 700.0 | 630.7 / 669.1 | 4650 / 4680 | 5372 / 5329 |
+| ss_hot | 628.9 / 661.3 | 615.4 / 650.0 | 4871 / 4945 | 5147 / 5057 |
+| ff_cold | 640.3 / 645.2 | 603.8 / 620.1 | 4522 / 4754 | 5402 / 5174 |
+| ff_hot | 542.7 / 543.8 | 530.4 / 544.5 | 4917 / 5165 | 5015 / 4758 |
+
+Both phases of the last tap stay above 3 ns at every corner, so the four last-tap rows hold. The shortest phase is the high phase of vcdl16 at ff_cold, 4,522 ps. The falling edges of the two-stage cell run up to 36 ps a cell faster than the rising ones (vcdl16 at ff_cold), which shortens the high phase of tap N by 16 times that difference. This is well inside the rows, but above the 10 ps a cell of the stretch target for a trimmed ratio. At tt the lc controls equal the lk controls, and the mean of the rising and falling delays equals the lk cell delay (622.1 ps and 638.8 ps).
+
+Note that the lc controls are the sizing model's lock points, not the extracted line's. The rising cell delay at lc is 5.6 % above 625 ps for vcdl16 at ss_cold and 13 % and 18 % below the lock delays at ff_hot, so a locked loop will sit at somewhat other controls. The phases at the true lock point come from the lock bench (`benches/lock.sp`), which is not built yet.
 
 ### Supply current against the budget
 
