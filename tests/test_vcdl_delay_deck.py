@@ -99,7 +99,8 @@ def corners():
     return vcdl.corners(SPEC)
 
 
-@pytest.mark.parametrize("name", ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"])
+# Every corner of the specification, so that a corner missing from the deck's table fails here
+@pytest.mark.parametrize("name", [corner.name for corner in vcdl.corners(SPEC)])
 def test_each_corner_runs_at_its_own_lock_controls(tmp_path, corners, name):
     corner = next(corner for corner in corners if corner.name == name)
     controls = lock_files(tmp_path, corners)
