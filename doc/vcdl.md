@@ -93,7 +93,7 @@ The supply current at tt is 120.3 uA for vcdl16 and 82.5 uA for vcdl15 against t
 
 ### Rise against fall at each corner's lock point
 
-The table gives the lc figures, vcdl16 / vcdl15, from `signoff sim signoff/dllcore.toml vcdl_delay -j 4` on commit 8b5a66f (extracted RC lines). Tap N is tap 16 of vcdl16 and tap 15 of vcdl15.
+The table gives the lc figures, vcdl16 / vcdl15, from `signoff sim signoff/dllcore.toml vcdl_delay -j 4` on commit 8b5a66f (extracted RC lines). The `signoff run signoff/dllcore.toml --only drc,lvs,pex,spec` of commit e58277a printed the same figures. Tap N is tap 16 of vcdl16 and tap 15 of vcdl15.
 
 | Corner | Rising cell delay (ps) | Falling cell delay (ps) | High phase of tap N (ps) | Low phase of tap N (ps) |
 |---|---|---|---|---|
