@@ -24,7 +24,7 @@ PAIR = (16, 15)
 RANGE = (0.85, 1.15)
 HARMONIC = 1.8
 SIGMA_LIMIT = 0.023
-BUDGET = {16: 79e-6, 15: 45e-6}
+BUDGET = {16: 66e-6, 15: 38e-6}
 PHASE_LOAD = {16: 10e-15, 15: 0.0}
 
 # Fixed choices: lengths in um, and the widest finger that the rows of the layout take

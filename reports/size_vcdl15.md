@@ -13,7 +13,7 @@ Corrections of the calibration chains, with the extraction factor of 1.07, at th
 | ff_hot | 1163 | 279 | 16.4% | 0.480 | 0.46 | 41.4 | 89.5 |
 
 Lock controls at tt: VCN = 0.544 V, VCP = 0.656 V.
-Supply current at the tt lock point: 79.6 uA (cells 71.9, tap buffers 5.8, bias 2.0) against a budget of 45 uA, over the budget.
+Supply current at the tt lock point: 79.6 uA (cells 71.9, tap buffers 5.8, bias 2.0) against a budget of 38 uA, over the budget.
 Cell delay sigma 1.64% (limit 2.3%); all 900 cell delays of 30 samples stay below a DNL of 0.1 with a probability of 1.000.
 
 Rules not met: none.

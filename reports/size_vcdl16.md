@@ -13,7 +13,7 @@ Corrections of the calibration chains, with the extraction factor of 1.07, at th
 | ff_hot | 1036 | 290 | 15.7% | 0.485 | 0.45 | 35.5 | 128.1 |
 
 Lock controls at tt: VCN = 0.559 V, VCP = 0.641 V.
-Supply current at the tt lock point: 116.1 uA (cells 77.3, tap buffers 36.8, bias 2.0) against a budget of 79 uA, over the budget.
+Supply current at the tt lock point: 116.1 uA (cells 77.3, tap buffers 36.8, bias 2.0) against a budget of 66 uA, over the budget.
 Cell delay sigma 1.61% (limit 2.3%); all 960 cell delays of 30 samples stay below a DNL of 0.1 with a probability of 1.000.
 Starving NMOS of cell 8 at twice its length: rising delay 644 ps against 624 ps, DNL 0.029.
 
