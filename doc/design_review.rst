@@ -644,3 +644,16 @@ column names what stands and what does not.
        (``doc/cell_study.md``).
      - ``python tools/cell_study.py`` (``reports/cell_study.md``) and
        ``tests/test_cell_study.py``.
+   * - N20
+     - Sized with the chain calibration and the wiring of the drawn cell
+       (tap 4.60 fF, M 3.43 fF, SN1 2.82 fF, SP1 6.66 fF), the new cell
+       misses the fast end at ss (546 and 550 ps) or a slow end that
+       spreads at most 1.38:1 over the corners (1.42 to 1.47:1), and its
+       falling delay at the ss_cold lock point exceeds the rising one by
+       150 to 185 ps a cell with VCP at its lower limit. With 1.5, 3 and
+       1 fF of wiring the same sizing meets the range and both last-tap
+       phases. Not fixed: the lines keep the cell of the second release
+       until a layout with less wiring on the tap and on SP1 exists
+       (``doc/cell_study.md``).
+     - ``tools/size_rounds.py`` and ``isadel size vcdl`` on the branch
+       issue18-cell, figures in ``doc/cell_study.md``.
