@@ -501,6 +501,14 @@ These cases were found while the lines were drawn and characterised.
      - ``benches/pfd.sp`` with the routes as drawn, and
        ``tests/test_pfd.py::test_schematic_arms_and_resets`` with equal
        routes.
+   * - N21
+     - The drawn pfd loads REF more than FB, which slows PD0 more than PDN,
+       and with dll_ctrl as its load its current and reset pulse about
+       double.
+     - high
+     - Not fixed.
+     - Rows phase_err_dll1, phase_err_dll2 and pfd_current in
+       ``signoff/pending``.
 
 Findings of the revised plan
 ============================

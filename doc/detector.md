@@ -36,6 +36,8 @@ The figures below come from the signoff run of commit be88706 (`make signoff` on
 | ff_cold | 611 | −61.2 | 0 | 0.97 | 8.67 | 1 |
 | ff_hot | 669 | −64.7 | 0 | 1.06 | 10.54 | 1 |
 
+These figures hold with 3 fF on each output. With the extracted `dll_ctrl` as the load, as in the core, the current and the reset pulse are about twice as large, and at ss_cold and ss_hot an output stays high through whole periods when the REF and FB edges are about 1 ns apart.
+
 The dead zone is cleared and the arming works at every corner, but the supply current is more than three times the 2.5 µA budget and the reset pulse six to fifteen times the planned 100 ps. On the schematic the same cell gives 387 ps and 3.82 µA at tt (`reports/pfd.md`). The difference is the flat layout's wiring (370 µm in a cell of 531 µm²) on nodes that switch every cycle. The offset includes the 0.46 fF by which the vcdl16 detector routes differ; with equal routes the schematic's offset is under 1 ps (`tests/test_pfd.py`).
 
 A second PFD with one common reset node was tried. On the schematic it cut the σ of the zero-charge skew from 49 ps to 39 ps, at 449 ps of reset and 4.31 µA. Extracted, its DN output rose to only 0.52 V in the offset bench, and at tt its reset lasted 1200 ps at 9.6 µA, so the release keeps the first design (finding N16 in `doc/design_review.rst`).

@@ -62,7 +62,7 @@ Note that equal lengths do not give equal capacitance. The remaining difference 
 
 ## Characterisation
 
-The vcdl_delay testbench (`benches/vcdl_delay.sp`) runs both extracted lines (Magic RC extraction) at every corner. IN is driven at 100 MHz with 100 ps edges. Each line has its own supply source and its own 1 uA IBIAS source from that supply, so the current of each line is read alone with its bias included. Every phase output of vcdl16 (TAP0 to TAP16) carries 10 fF and every detector output (PD0 and PDN) carries 2 fF, about one PFD input. The phase outputs of vcdl15 are left open, because nothing in the core reads them.
+The vcdl_delay testbench (`benches/vcdl_delay.sp`) runs both extracted lines (Magic RC extraction) at every corner. IN is driven at 100 MHz with 100 ps edges. Each line has its own supply source and its own 1 uA IBIAS source from that supply, so the current of each line is read alone with its bias included. Every phase output of vcdl16 (TAP0 to TAP16) carries 10 fF and every detector output (PD0 and PDN) carries 2 fF, about one schematic PFD input. The phase outputs of vcdl15 are left open, because nothing in the core reads them.
 
 Delays are timed at the line's own tap nodes D0 to DN (the inputs of the tap buffers, probed as `v(x16.d5)`), not at the buffered outputs. The cell delay is the mean of the tap-to-tap delays over the active cells, averaged over the first rising and the first falling edge. At lc the rising and the falling cell delay are printed apart, each from tap 0 to tap N. The high phase of tap N runs from its first rising edge to the falling edge that follows, and the low phase from that falling edge to the next rising edge. The spread is the largest deviation of one tap-to-tap delay from that mean, relative to the mean, without mismatch. The supply current is averaged over the 10 ns period that starts when the first rising edge reaches tap N.
 

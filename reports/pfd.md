@@ -2,9 +2,9 @@
 
 The `pfd` cell is a tri-state phase-frequency detector built from dynamic flip-flops. Each of its two flip-flops has D tied high. A state node is precharged while the clock (REF or FB) is low, and a stage node falls on the rising clock edge if the state node is high. UP and DN are the inverted stage nodes. While UP and DN are both high, two stacked NMOS pairs discharge both state nodes, the stage nodes are restored and both outputs fall. A flip-flop that is reset while its clock is still high cannot fire again before the clock has fallen, so no separate reset delay is needed. The reset path waits until both outputs are high, so both reach full swing at zero skew by construction.
 
-UPB and DNB are taken from the stage nodes through always-on pass gates. The pass gate delays the complement by about as much as the output inverter delays the true output, so the two cross mid-supply close together. Each reset stack has its own output at the bottom, so UP and DN carry the same gate load in the same places and the detector has no offset of its own.
+UPB and DNB are taken from the stage nodes through always-on pass gates. The pass gate delays the complement by about as much as the output inverter delays the true output, so the two cross mid-supply close together. Each reset stack has its own output at the bottom, so on the schematic UP and DN carry the same gate load in the same places and the detector has no offset of its own.
 
-Start-up arming uses a third flip-flop of the same kind. It is cleared while RST_N is low, and while it is clear both detector flip-flops are held with their state nodes low. The first rising REF edge after RST_N rises sets it and releases the detector flip-flops. At that moment REF is high, so the UP flip-flop cannot fire before REF has fallen and precharged its state node. The first comparison is therefore between the FB edge launched by that REF edge and the next REF edge. FB clocks an unused copy of the arming flip-flop and its first inverter, so REF and FB each drive the same two PMOS and two NMOS gates in every state. Each input presents about 2.0 fF, the gate charge over a full swing of two 0.42/0.35 µm PMOS and two 0.42/0.15 µm NMOS gates from the tt device tables (`isadel.size.model.gate`), about the 2 fF that the line benches place on each detector output.
+Start-up arming uses a third flip-flop of the same kind. It is cleared while RST_N is low, and while it is clear both detector flip-flops are held with their state nodes low. The first rising REF edge after RST_N rises sets it and releases the detector flip-flops. At that moment REF is high, so the UP flip-flop cannot fire before REF has fallen and precharged its state node. The first comparison is therefore between the FB edge launched by that REF edge and the next REF edge. FB clocks an unused copy of the arming flip-flop and its first inverter, so REF and FB each drive the same two PMOS and two NMOS gates in every state. On the schematic each input presents about 2.0 fF, the gate charge over a full swing of two 0.42/0.35 µm PMOS and two 0.42/0.15 µm NMOS gates from the tt device tables (`isadel.size.model.gate`), about the 2 fF that the line benches place on each detector output. The drawn cell's input wiring adds several times that, more on REF than on FB.
 
 ## Ports
 
@@ -54,7 +54,7 @@ name = "pfd"
 deck = "benches/pfd.sp"
 ```
 
-You run it from the tree with `signoff sim CONFIG pfd --schematic` after `isadel netlist pfd --out build/netlists`. Widths and crossings are taken at mid-supply. The bench drives REF and FB through copies of the lines' detector buffer from edges of 500 ps and loads each output with 3 fF.
+You run it from the tree with `signoff sim CONFIG pfd --schematic` after `isadel netlist pfd --out build/netlists`. Widths and crossings are taken at mid-supply. The bench drives REF and FB through copies of the lines' detector buffer from edges of 500 ps and loads each output with 3 fF. The figures below hold with these 3 fF loads. In the core the outputs drive `dll_ctrl`, and `doc/detector.md` gives what that load does to the drawn cell.
 
 | Corner | Reset width UP / DN (ps) | Offset (ps) | Dead zone (ps) | Gain | Crossing (ps) | Swing | Supply current (µA) |
 |---|---|---|---|---|---|---|---|
