@@ -5,9 +5,9 @@ BIN := $(VENV)/bin
 CELLS := vcdl16 vcdl15
 BLOCKS := pfd dll_ctrl
 
-.PHONY: all setup lut size size-cold netlists layout check-ring signoff predict test clean
+.PHONY: all setup lut size size-cold netlists layout check-ring check-implant signoff predict test clean
 
-all: setup lut size netlists layout check-ring signoff predict
+all: setup lut size netlists layout check-ring check-implant signoff predict
 
 setup: $(VENV)/.installed
 
@@ -42,6 +42,10 @@ layout: setup
 
 check-ring: layout
 	$(foreach cell,$(CELLS),$(BIN)/python -m isadel.checks.guardring build/gds/$(cell).gds --top $(cell) &&) true
+
+# Implant enclosure of every cell (nsd.5a and psd.5a), which signoff's DRC here does not check
+check-implant: layout
+	$(foreach cell,$(CELLS) $(BLOCKS),$(BIN)/python -m isadel.checks.implant build/gds/$(cell).gds --top $(cell) &&) true
 
 signoff: netlists layout
 	$(BIN)/python -m isadel.cli signoff dllcore

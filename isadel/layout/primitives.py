@@ -115,8 +115,10 @@ class Canvas:
             # Diffusion and implants
             left, right = stripes[0] - tech.SD_EXTRA, stripes[-1] + tech.SD_EXTRA
             self.box(cell, "diff", left, tech.DIFF_START, right, diff_top)
+            # Run the implant past the right edge, which is only 85 nm from the last stripe's diffusion,
+            # so that a device at the end of a row or beside a narrower one keeps its 0.125 um enclosure
             implant = "nsdm" if kind == "n" else "psdm"
-            self.box(cell, implant, 0, tech.IMPLANT_SPLIT, width, diff_top + tech.IMPLANT_DIFF)
+            self.box(cell, implant, 0, tech.IMPLANT_SPLIT, max(width, right + tech.IMPLANT_DIFF), diff_top + tech.IMPLANT_DIFF)
             self.box(cell, "lvtn", 0, tech.DIFF_START - tech.LVTN_GATE, width, diff_top + tech.LVTN_GATE)
             if kind == "p":
                 self.box(cell, "nwell", 0, 0, width, diff_top + tech.NWELL_DIFF)

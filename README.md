@@ -7,7 +7,7 @@ isadel sizes, netlists and lays out low-power delay-locked loop control cores on
 You need the machine's EDA tools on `PATH` (ngspice, Magic, Netgen, KLayout), the kit under `$PDK_ROOT/sky130A`, Python 3.11 (laygo2 does not run on 3.12), and the sign-off command `signoff`, which the project needs but does not ship. On a fresh machine, these two commands set up and run the main job, and run the tests:
 
 ```sh
-make            # virtual environment, device tables, sizing, netlists, layouts, guard-ring check, signoff run
+make            # virtual environment, device tables, sizing, netlists, layouts, guard-ring and implant checks, signoff run
 make test       # unit tests, after building the device tables if they are missing
 ```
 
@@ -28,6 +28,7 @@ make test       # unit tests, after building the device tables if they are missi
 | `python tools/wiring.py` | extracts the present layouts with `signoff extract` and writes the wiring of each switching net to `params/wiring.yaml`, which the sizing reads |
 | `isadel signoff dllcore` | runs `signoff run signoff/dllcore.toml` unchanged |
 | `python -m isadel.checks.guardring build/gds/vcdl16.gds --top vcdl16` | the guard-ring rule (every delay cell inside a closed p+ ring tied to VSS) |
+| `python -m isadel.checks.implant build/gds/pfd.gds --top pfd` | the implant enclosure rules nsd.5a and psd.5a (diffusion and tap enclosed by their nsdm or psdm by at least 0.125 µm, except on a butting edge), which signoff's DRC does not check on this machine; `make check-implant` runs it on every cell |
 | `isadel size ota`, `isadel bench`, `isadel views` | not built yet; they exit with a message and stand in `signoff/pending` |
 
 Inside the tree, run the package as `.venv/bin/python -m isadel.cli ...`. The Makefile does so, because a planted fault patches a copy of the tree and must run that copy's code.
@@ -48,7 +49,7 @@ Each table `build/lut/DEVICE/CORNER_TEMPC.npz` holds ID, gm, gds, gmb, Vth, Cgg,
 
 ## Layout flow
 
-Primitives (MOS devices with fingers and contacts, substrate and well taps, guard rings and vias) are drawn with `klayout.db`. They become laygo2 templates on the project's own grid files in `tech/sky130`, and laygo2 places and routes them. A small exporter writes laygo2's objects through `klayout.db`, because laygo2's own GDS export needs gdspy. GDS files are built, never committed.
+Primitives (MOS devices with fingers and contacts, substrate and well taps, guard rings and vias) are drawn with `klayout.db`. They become laygo2 templates on the project's own grid files in `tech/sky130`, and laygo2 places and routes them. A MOS device's implant runs 40 nm past the right edge of its cell, because the last diffusion stripe ends 85 nm from that edge and the implant must enclose it by 0.125 µm where the row ends or a narrower device follows. A small exporter writes laygo2's objects through `klayout.db`, because laygo2's own GDS export needs gdspy. GDS files are built, never committed.
 
 The lines have a generator of their own (`isadel/layout/generators/vcdl.py`). The flat blocks (`pfd`, `dll_ctrl`) are drawn from their parameter files by the flat generator (`isadel/layout/generators/flat.py`), in row pairs with a routing channel between NMOS and PMOS. `doc/flat_layout.md` describes how it places and routes a cell, which cells it refuses, and its results on the synthetic cells of `tests/flat_cells.py`.
 
