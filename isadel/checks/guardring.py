@@ -3,9 +3,10 @@
 import argparse
 import sys
 from dataclasses import dataclass, field
-from pathlib import Path
 
 import klayout.db as db
+
+from . import CheckError, load, microns
 
 TAP = (65, 44)
 PSDM = (94, 20)
@@ -40,24 +41,6 @@ class Result:
         lines = list(self.problems)
         lines.append("guardring PASS" if self.passed else "guardring FAIL")
         return "\n".join(lines)
-
-
-class CheckError(Exception):
-    pass
-
-
-def load(path, top):
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"no GDS file at {path}")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise CheckError(f"cannot read {path} as GDS: {error}") from None
-    if not layout.has_cell(top):
-        raise CheckError(f"{path} has no cell {top}")
-    return layout, layout.cell(top)
 
 
 def delay_cells(layout, top, name):
@@ -137,10 +120,6 @@ def rings(taps, vss):
             hole = db.Polygon(list(polygon.each_point_hole(number)))
             found.append(Ring(db.Region(hole), hole.bbox(), connected))
     return found
-
-
-def microns(value, dbu):
-    return f"{value * dbu:.3f}"
 
 
 def where(box, dbu):

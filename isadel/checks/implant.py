@@ -3,9 +3,10 @@
 import argparse
 import sys
 from dataclasses import dataclass, field
-from pathlib import Path
 
 import klayout.db as db
+
+from . import CheckError, load, microns
 
 DIFF = (65, 20)
 TAP = (65, 44)
@@ -27,33 +28,11 @@ class Result:
         return "\n".join(lines)
 
 
-class CheckError(Exception):
-    pass
-
-
-def load(path, top):
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"no GDS file at {path}")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise CheckError(f"cannot read {path} as GDS: {error}") from None
-    if not layout.has_cell(top):
-        raise CheckError(f"{path} has no cell {top}")
-    return layout, layout.cell(top)
-
-
 def region(layout, cell, layer):
     index = layout.find_layer(*layer)
     if index is None:
         return db.Region()
     return db.Region(cell.begin_shapes_rec(index)).merged()
-
-
-def microns(value, dbu):
-    return f"{value * dbu:.3f}"
 
 
 def places(shapes, dbu):
