@@ -83,6 +83,17 @@ def test_bare_diffusion(cases):
     assert result.problems == ["top: 1 pieces of diffusion or tap under neither nsdm nor psdm at (0.500, 0.250)"]
 
 
+# Fail diffusion under both implants, and still measure each enclosure there
+def test_both_implants(cases):
+    result = run(cases, "both")
+    assert not result.passed
+    assert result.problems == ["top: 1 pieces of diffusion or tap under both nsdm and psdm at (0.500, 0.250)"]
+    result = run(cases, "both_short")
+    assert not result.passed
+    assert [problem.split(":")[1].strip() for problem in result.problems[1:]] == ["nsd.5a", "psd.5a"]
+    assert all("4 edges" in problem and "(least 0.124 um)" in problem for problem in result.problems[1:])
+
+
 def test_hierarchy_mirrored(cases):
     result = run(cases, "hierarchy_short")
     assert not result.passed

@@ -45,11 +45,11 @@ def places(shapes, dbu):
 def short_edges(own, other, difftap, limit):
     """Edges of the diffusion and tap under own implant that lie closer than limit to its edge.
 
-    An edge that butts on diffusion or tap under the other implant is exempt, because the two
-    implants meet on it. Returns the edges and the least enclosure found, in database units.
+    An edge that butts on diffusion or tap under the other implant alone is exempt, because the
+    two implants meet on it. Returns the edges and the least enclosure found, in database units.
     """
     covered = (difftap & own).merged()
-    butting = covered.edges() & (difftap & other).merged().edges()
+    butting = covered.edges() & ((difftap & other) - own).merged().edges()
     pairs = own.enclosing_check(covered, limit, False, db.Region.Euclidian)
     short = db.Edges()
     least = None
@@ -82,6 +82,12 @@ def check(gds, top, enclosure=ENCLOSURE):
         if not bare.is_empty():
             result.problems.append(f"{top}: {bare.count()} pieces of diffusion or tap under neither nsdm nor psdm at "
                                    f"{places(bare, dbu)}")
+
+        # Find diffusion and tap under both implants
+        both = (difftap & nsdm & psdm).merged()
+        if not both.is_empty():
+            result.problems.append(f"{top}: {both.count()} pieces of diffusion or tap under both nsdm and psdm at "
+                                   f"{places(both, dbu)}")
 
         # Measure the enclosure by each implant
         for rule, name, own, other in (("nsd.5a", "nsdm", nsdm, psdm), ("psd.5a", "psdm", psdm, nsdm)):

@@ -59,6 +59,14 @@ def butting(gap=0.0):
     return drawing
 
 
+def both(enclosure):
+    """One diffusion under both implants"""
+    drawing = Drawing()
+    drawing.device(left=enclosure, right=enclosure, bottom=enclosure, top=enclosure)
+    drawing.device(implant=PSDM, left=enclosure, right=enclosure, bottom=enclosure, top=enclosure)
+    return drawing
+
+
 def two(first, second):
     """Two n+ devices side by side, each short on its right by its own amount"""
     drawing = Drawing()
@@ -101,6 +109,8 @@ def write_all(folder):
         "butting": butting(),
         "near_butting": butting(0.05),
         "bare": bare(),
+        "both": both(RULE),
+        "both_short": both(SHORT),
         "hierarchy_good": hierarchy(RULE),
         "hierarchy_short": hierarchy(SHORT),
         "worst_first": two(0.085, SHORT),
