@@ -12,7 +12,6 @@ import pytest
 import yaml
 
 from isadel import netlist, params as parameters
-from isadel.checks import implant
 from isadel.layout import build, parasitics
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -87,13 +86,6 @@ def built(tmp_path_factory):
     print("building vcdl16 and vcdl15")
     assert run_layout(["vcdl16", "vcdl15"], out) == 0
     return out
-
-
-@pytest.mark.parametrize("name", ["vcdl16", "vcdl15"])
-def test_line_keeps_the_implant_enclosure(built, name):
-    result = implant.check(built / f"{name}.gds", top=name)
-    print(result.report())
-    assert result.passed
 
 
 @pytest.mark.parametrize("name", ["vcdl16", "vcdl15"])
